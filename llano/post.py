@@ -1,0 +1,133 @@
+"""Post-processing of the bench decks: reads what a deck wrote in its run folder, prints figures."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from llano import measure
+
+TONE_PP = 120e-9
+
+
+def read(folder, name, columns=None):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.size == 0:
+        raise measure.MeasureError(f"{path}: no rows")
+    if columns is not None and data.shape[1] != columns:
+        raise measure.MeasureError(f"{path}: expected {columns} columns, found {data.shape[1]}")
+    return header, data
+
+
+def emit(name, value, digits=4):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name}: not finite")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def min_current(folder, name="loop.dat"):
+    _, data = read(folder, name)
+    currents = np.abs(data[:, 1:]) if data.shape[0] > 1 else np.abs(data[:, 1:])
+    if currents.shape[1] < 2:
+        raise measure.MeasureError(f"{name}: no device currents")
+    return float(currents.min())
+
+
+def ac(folder):
+    _, data = read(folder, "ac.dat", 2)
+    result = measure.bandpass(data[:, 0], data[:, 1])
+    emit("f0_khz", result["f0"] / 1e3)
+    emit("q", result["q"])
+    emit("zt_peak_mohm", result["peak"] / 1e6)
+    emit("min_current_na", min_current(folder) * 1e9)
+
+
+def tune(folder):
+    f0 = {}
+    for bias in (20, 60):
+        _, data = read(folder, f"tune_{bias}.dat", 2)
+        f0[bias] = measure.bandpass(data[:, 0], data[:, 1])["f0"]
+        emit(f"f0_{bias}_khz", f0[bias] / 1e3)
+    emit("f0_ratio", f0[60] / f0[20])
+
+
+def background(folder):
+    gains = []
+    for level in (20, 100, 160):
+        _, data = read(folder, f"bg_{level}.dat", 2)
+        gains.append(measure.bandpass(data[:, 0], data[:, 1])["peak"])
+        emit(f"zt_{level}_mohm", gains[-1] / 1e6)
+    emit("gain_spread_db", 20 * math.log10(max(gains) / min(gains)))
+    emit("min_current_na", min(min_current(folder, f"loop_{level}.dat") for level in (20, 100, 160)) * 1e9)
+
+
+def thd(folder, f=10e3):
+    _, data = read(folder, "thd.dat", 2)
+    emit("thd_dbc", measure.thd_dbc(data[:, 0], data[:, 1], f, periods=4))
+    emit("min_current_na", min_current(folder) * 1e9)
+
+
+def noise(folder):
+    _, density = read(folder, "noise.dat", 2)
+    _, response = read(folder, "ac.dat", 2)
+    rms, f0 = measure.input_noise(density[:, 0], density[:, 1], response[:, 0], response[:, 1])
+    emit("in_noise_pa", rms * 1e12)
+    emit("dr_db", measure.dynamic_range_db(rms, TONE_PP))
+
+
+def channel(folder, f=20e3, tone_pp=20e-9, enable=20e-6):
+    _, data = read(folder, "channel.dat", 4)
+    time, out, clamp, vdd = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    half = vdd / 2
+    released = np.nonzero(clamp < half)[0]
+    if released.size == 0 or released[0] == 0:
+        raise measure.MeasureError("channel: the clamp never released")
+    release = time[released[0]]
+    if np.any(clamp[released[0]:] > half[released[0]:]):
+        raise measure.MeasureError("channel: the clamp came back after release")
+    emit("release_us", release * 1e6)
+
+    before = (time > release - 2e-6) & (time < release)
+    after = (time > release) & (time < release + 2e-6)
+    emit("release_step_mv", (np.mean(out[after]) - np.mean(out[before])) * 1e3)
+
+    idle = time < enable
+    early = (time >= enable) & (time < enable + 50e-6)
+    emit("powerdown_error_mv", np.max(np.abs(out[idle] - half[idle])) * 1e3)
+    emit("enable_error_mv", np.max(np.abs(out[early] - half[early])) * 1e3)
+
+    settle = release + 100e-6
+    tail = time >= settle
+    late = measure.harmonics(time[tail], out[tail], f)
+    emit("zt_mohm", late["amplitudes"][0] / (tone_pp / 2) / 1e6)
+    emit("mid_error_mv", (late["dc"] - float(np.mean(half[tail]))) * 1e3)
+    first = (time > release) & (time <= release + 2 / f)
+    early_tone = measure.harmonics(time[first], out[first], f)
+    emit("zt_release_mohm", early_tone["amplitudes"][0] / (tone_pp / 2) / 1e6)
+
+
+COMMANDS = {"ac": ac, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: python3 -m llano.post {{{','.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        COMMANDS[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,113 @@
+* bias bank: every current of the channel as a ratio of i_b
+.subckt qbias_bank vdd vss ib bias_en byp byp_b dsel3 dsel2 dsel1 dsel0 dsel_b3 dsel_b2 dsel_b1 dsel_b0
++ idamp ioff iq isub ibst itia bias_ok vpf
+
+* nmos unit: w=0.42 l=8 at i_b/2 (ic about 3, gm/id 9/V); pmos unit: w=0.42 l=8 at i_b/4
+
+* enable
+xm_eni bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_enp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* i_b input diode, always conducting; its gate line nb is cut off and grounded in power-down
+xm_ib ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_nbn nb bias_en ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_nbp nb bias_en_b ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_nbz nb bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sinks: 10 i_b each to the booster and the output amplifier
+xm_bst ibst nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_tia itia nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pmos diode fed with i_b; its gate line vpg is pulled to vdd in power-down
+xm_pf vpg nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pgz vpg bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate filter near 200 Hz: a subthreshold nfet (in deep n-well, body on vpg) biased by a replica at
+* i_b/80 gives about 50 Mohm, low enough that junction leakage on vpf moves it by well under 1 mV
+xm_ts0 vts0 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts1 vts1 vpg vts0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts2 vts2 vpg vts1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts3 vts3 vpg vts2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts4 vts4 vpg vts3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts5 vts5 vpg vts4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts6 vts6 vpg vts5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts7 vts7 vpg vts6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts8 vts8 vpg vts7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts9 vts9 vpg vts8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts10 vts10 vpg vts9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts11 vts11 vpg vts10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts12 vts12 vpg vts11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts13 vts13 vpg vts12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts14 vts14 vpg vts13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts15 vts15 vpg vts14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts16 vts16 vpg vts15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts17 vts17 vpg vts16 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts18 vts18 vpg vts17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ts19 vgr vpg vts18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_rep vgr vgr vpg vpg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fr vpf vgr vpg vpg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+c_pf vdd vpf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+
+* filter bypass while byp is high
+xm_byn vpf byp vpg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_byp vpf byp_b vpg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* quiescent and subtraction currents, 4 i_b each
+xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_sub isub vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* offset base c0 = 3 i_b
+xm_c0 ioff vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* damping groups of 8, 4, 2 and 1 units of i_b/4 and offset groups four times larger;
+* the groups always conduct and are steered to their output or to vss, so that vpf carries gates only
+xm_d3 dg3 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d3n idamp dsel3 dg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d3p idamp dsel_b3 dg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d3z dg3 dsel_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o3 og3 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o3n ioff dsel3 og3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o3p ioff dsel_b3 og3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o3z og3 dsel_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xm_d2 dg2 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d2n idamp dsel2 dg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d2p idamp dsel_b2 dg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d2z dg2 dsel_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o2 og2 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o2n ioff dsel2 og2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o2p ioff dsel_b2 og2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o2z og2 dsel_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xm_d1 dg1 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d1n idamp dsel1 dg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d1p idamp dsel_b1 dg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d1z dg1 dsel_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o1 og1 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o1n ioff dsel1 og1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o1p ioff dsel_b1 og1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o1z og1 dsel_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xm_d0 dg0 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d0n idamp dsel0 dg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d0p idamp dsel_b0 dg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d0z dg0 dsel_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o0 og0 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o0n ioff dsel0 og0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o0p ioff dsel_b0 og0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o0z og0 dsel_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias_ok: i_b against a 10 nA keeper from a 1 Mohm reference branch
+xm_kr vkr vkr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr_kr vkr vkre vss sky130_fd_pr__res_high_po w=0.35 l=1080
+xm_kre vkre bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_kp ok_n vkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_kn ok_n nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_okn bias_ok ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_okp bias_ok ok_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wiring (estimates)
+c_x_nb nb vss 50f
+c_x_vpf vpf vdd 100f
+.ends qbias_bank

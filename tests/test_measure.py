@@ -1,0 +1,119 @@
+import math
+
+import numpy as np
+import pytest
+
+from llano import measure
+
+
+def bandpass_response(f0, q, gain, points=400):
+    freq = np.logspace(2, 6, points)
+    x = freq / f0
+    h = gain * (1j * x / q) / (1 - x**2 + 1j * x / q)
+    return freq, np.abs(h)
+
+
+@pytest.mark.parametrize("f0,q", [(19.4e3, 2.0), (10e3, 0.5), (30e3, 4.0)])
+def test_bandpass_known(f0, q):
+    freq, mag = bandpass_response(f0, q, 5e6)
+    result = measure.bandpass(freq, mag)
+    assert result["f0"] == pytest.approx(f0, rel=2e-3)
+    assert result["q"] == pytest.approx(q, rel=5e-3)
+    assert result["peak"] == pytest.approx(5e6, rel=2e-3)
+
+
+def test_bandpass_tells_q_apart():
+    freq, mag = bandpass_response(20e3, 2.0, 1.0)
+    assert measure.bandpass(freq, mag)["q"] < 2.2
+    freq, mag = bandpass_response(20e3, 4.0, 1.0)
+    assert measure.bandpass(freq, mag)["q"] > 3.6
+
+
+def test_bandpass_edge_outside_sweep_fails():
+    freq, mag = bandpass_response(20e3, 2.0, 1.0)
+    keep = freq > 17e3
+    with pytest.raises(measure.MeasureError):
+        measure.bandpass(freq[keep], mag[keep])
+
+
+def test_bandpass_garbled_input_fails():
+    freq, mag = bandpass_response(20e3, 2.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bandpass(freq[::-1], mag)
+    with pytest.raises(measure.MeasureError):
+        measure.bandpass(freq, mag[:-1])
+    mag = mag.copy()
+    mag[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.bandpass(freq, mag)
+
+
+def uneven_time(stop, points, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, points)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def test_thd_known_second_and_third():
+    f = 10e3
+    t = uneven_time(6 / f, 20000)
+    y = 0.9 + 0.3 * np.sin(2 * math.pi * f * t) + 0.003 * np.sin(4 * math.pi * f * t + 0.4) \
+        + 0.0015 * np.cos(6 * math.pi * f * t)
+    expected = 20 * math.log10(math.hypot(0.003, 0.0015) / 0.3)
+    assert measure.thd_dbc(t, y, f) == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_reads_only_the_last_periods():
+    f = 10e3
+    t = uneven_time(8 / f, 30000)
+    settling = np.where(t < 4 / f, 0.1 * np.sin(2 * math.pi * 3 * f * t), 0.0)
+    y = 0.2 * np.sin(2 * math.pi * f * t) + settling
+    assert measure.thd_dbc(t, y, f, periods=4) < -80
+
+
+def test_harmonics_amplitude_and_dc():
+    f = 20e3
+    t = uneven_time(5 / f, 10000)
+    y = 0.9 - 0.25 * np.cos(2 * math.pi * f * t)
+    result = measure.harmonics(t, y, f)
+    assert result["dc"] == pytest.approx(0.9, abs=1e-4)
+    assert result["amplitudes"][0] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_thd_short_record_fails():
+    t = np.linspace(0, 50e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_dbc(t, np.sin(2 * math.pi * 10e3 * t), 10e3)
+
+
+def test_integrated_white_noise():
+    freq = np.logspace(2, 6, 300)
+    density = np.full_like(freq, 1e-12)
+    expected = 1e-12 * math.sqrt(99e3)
+    assert measure.integrated_noise(freq, density) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integrated_noise_slope():
+    freq = np.logspace(2, 6, 300)
+    density = 1e-9 / np.sqrt(freq)
+    expected = 1e-9 * math.sqrt(math.log(100.0))
+    assert measure.integrated_noise(freq, density) == pytest.approx(expected, rel=2e-3)
+
+
+def test_input_noise_divides_by_peak_not_by_edge():
+    freq, zt = bandpass_response(20e3, 2.0, 5e6)
+    density = np.full_like(freq, 5e6 * 1e-13)
+    rms, _ = measure.input_noise(freq, density, freq, zt)
+    assert rms == pytest.approx(1e-13 * math.sqrt(99e3), rel=3e-3)
+
+
+def test_noise_band_not_covered_fails():
+    freq = np.logspace(3.5, 6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, np.ones_like(freq))
+
+
+def test_dynamic_range():
+    assert measure.dynamic_range_db(150e-12) == pytest.approx(49.03, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.dynamic_range_db(0.0)
