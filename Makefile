@@ -1,20 +1,51 @@
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export TMPDIR ?= /tmp
 
-.PHONY: all tables sizing ctrl test clean
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv tables sizing ctrl channel test clean
 
 all: tables ctrl
 
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
 tables: $(BUILD)/gmid/nfet_01v8.pkl
 
-$(BUILD)/gmid/nfet_01v8.pkl: sizing/gmid_sweep.sp llano/gmid.py
+$(BUILD)/gmid/nfet_01v8.pkl: sizing/gmid_sweep.sp llano/gmid.py $(VENV)/done
 	rm -rf $(BUILD)/gmid && mkdir -p $(BUILD)/gmid/run
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $(BUILD)/gmid/run/.spiceinit
 	sed -e "s#{PDK_ROOT}#$(PDK_ROOT)#g" -e "s#{OUT}#$(abspath $(BUILD))/gmid#g" sizing/gmid_sweep.sp > $(BUILD)/gmid/run/sweep.sp
 	cd $(BUILD)/gmid/run && ngspice -b sweep.sp > sweep.log 2>&1
 	! grep -qi "error" $(BUILD)/gmid/run/sweep.log
 	$(PYTHON) -m llano.gmid $(BUILD)/gmid
+
+sizing: tables
+	for script in sizing/*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
+
+ctrl: $(BUILD)/ctrl/llano_ctrl.spice
+
+$(BUILD)/ctrl/llano_ctrl.spice: rtl/llano_ctrl.sv rtl/synth.tcl rtl/spice_netlist.py $(VENV)/done
+	yosys -q -c rtl/synth.tcl
+	$(PYTHON) rtl/spice_netlist.py
+
+channel: all
+	signoff sim signoff/llano_shaper.toml channel --corner tt --samples 0
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

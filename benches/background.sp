@@ -11,7 +11,7 @@ foreach level 20 100 160
   alterparam iback = {$level}n
   reset
   op
-  wrdata loop_{$level}.dat @m.xa.xcore.xm_in1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fo1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_st1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_out.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_x1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_in2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fo2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_y2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_in3.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fo3.msky130_fd_pr__nfet_01v8[id]
+  wrdata loop_{$level}.dat @m.xa.xcore.xm_in.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_cc1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_x1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_out.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_cc2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_q.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_y2.msky130_fd_pr__nfet_01v8[id]
   ac dec 40 200 1meg
   let zt = mag(v(out))
   wrdata bg_{$level}.dat zt

@@ -1,12 +1,14 @@
 channel: whole IP with its controller, enable, release and a 20 kHz tone
-.option num_threads=1
+.option num_threads=1 klu
 .include $ROOT/benches/ip.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.clamp) v(vdd) v(ready)
-tran 0.1u 900u 0 0.2u
+* the controller's flops need steps of 0.2 us at most between clock edges; at 0.5 us a
+* transistor-level run miscounted and released the output after 16 clocks
+tran 0.1u 820u 0 0.2u
 wrdata channel.dat v(out) v(xdut.clamp) v(vdd)
 .endc
 .end

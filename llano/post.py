@@ -82,7 +82,7 @@ def noise(folder):
     emit("dr_db", measure.dynamic_range_db(rms, TONE_PP))
 
 
-def channel(folder, f=20e3, tone_pp=20e-9, enable=20e-6):
+def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
     _, data = read(folder, "channel.dat", 4)
     time, out, clamp, vdd = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     half = vdd / 2
@@ -113,7 +113,17 @@ def channel(folder, f=20e3, tone_pp=20e-9, enable=20e-6):
     emit("zt_release_mohm", early_tone["amplitudes"][0] / (tone_pp / 2) / 1e6)
 
 
-COMMANDS = {"ac": ac, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel}
+def fullscale(folder):
+    for setting in ("q2", "q4"):
+        _, quiescent = read(folder, f"loop_{setting}_op.dat")
+        _, run = read(folder, f"loop_{setting}.dat")
+        if quiescent.shape[1] != run.shape[1]:
+            raise measure.MeasureError(f"{setting}: operating point and run list different devices")
+        ratio = np.abs(run[:, 1:]).min(axis=0) / np.abs(quiescent[0, 1:])
+        emit(f"class_a_{setting}_pct", 100 * float(ratio.min()))
+
+
+COMMANDS = {"ac": ac, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel, "fullscale": fullscale}
 
 
 def main(argv):

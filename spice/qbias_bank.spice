@@ -1,6 +1,6 @@
 * bias bank: every current of the channel as a ratio of i_b
 .subckt qbias_bank vdd vss ib bias_en byp byp_b dsel3 dsel2 dsel1 dsel0 dsel_b3 dsel_b2 dsel_b1 dsel_b0
-+ idamp ioff iq isub ibst itia bias_ok vpf
++ idamp ioff imir iq isub ibst itia bias_ok vpf
 
 * nmos unit: w=0.42 l=8 at i_b/2 (ic about 3, gm/id 9/V); pmos unit: w=0.42 l=8 at i_b/4
 
@@ -22,6 +22,15 @@ xm_tia itia nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 p
 xm_pf vpg nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pgz vpg bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* fast start while byp is high: ten times the diode current at the same density pulls the gate line
+* and its filter capacitor down within tens of microseconds, where i_b alone would take 300 us
+xm_fsg nbf byp nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fsz nbf byp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fsn vfs nbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fsp vfs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=40 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fsn2 vpg byp vfs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fsp2 vpg byp_b vfs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate filter near 200 Hz: a subthreshold nfet (in deep n-well, body on vpg) biased by a replica at
 * i_b/80 gives about 50 Mohm, low enough that junction leakage on vpf moves it by well under 1 mV
@@ -54,11 +63,11 @@ xm_byn vpf byp vpg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xm_byp vpf byp_b vpg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * quiescent and subtraction currents, 4 i_b each
-xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_sub isub vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* offset base c0 = 3 i_b
-xm_c0 ioff vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* offset base c0 = 3 i_b, delivered through the input mirror
+xm_c0 imir vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * damping groups of 8, 4, 2 and 1 units of i_b/4 and offset groups four times larger;
 * the groups always conduct and are steered to their output or to vss, so that vpf carries gates only

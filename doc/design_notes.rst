@@ -1,0 +1,112 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix that was kept. Figures are from schematic simulations at tt unless
+another corner is named.
+
+Bandpass core
+-------------
+
+Followers in triode
+   With the state devices' sources on vss, the follower that sets each
+   dependent sink sat one gate-source drop below the capacitor node, about
+   0 V, and its feedback sink had no headroom. The operating point collapsed
+   to a state with every translinear current near zero. Every loop now
+   returns to a common rail vlo, an nfet_01v8_lvt diode about 0.38 V above
+   vss that carries the loop currents. Every loop crosses vlo once up and once
+   down, and the integrating capacitors are tied to vlo, so its movement with
+   the signal cancels.
+
+Output DC from drain-bias mismatch
+   The quiescent reference was a diode at 0.41 V of drain bias, while the
+   matching input stage sat at 0.83 V. DIBL of the l = 2 um devices (about
+   7 mV/V in weak inversion) set the lossy state 11% above I_q, which is 55 mV
+   at the output after R_f. The lossless sink now compares the lossy state's
+   gate voltage with the quiescent diode at matched drain bias, and the output
+   copy and the diode both sit near 0.45 V of drain bias. The residual is 3%.
+
+Noise of the first topology
+   The first core took each charge current through an input stage of a
+   diode, a follower and a current sink, as in the reference's Section 3.1.
+   .noise gave 246 pA for the core and bias bank alone. The follower's and the
+   sink's noise reached the input multiplied by the ratio of the input stage's
+   DC (the photocurrent plus ioff) to I_int, and the 4:1 damping mirror
+   multiplied its input noise by 16. Three changes brought the core and bank
+   to 134 pA.
+
+   - Every charge current is now taken through the follower of the node it
+     charges, and turned into the node by a pmos mirror. The follower's own
+     noise is then common to the charge and the coupling term of that node,
+     whose DC difference is only the damping current.
+   - I_int and C were doubled together (8 I_B and 62 pF), as the plan allows.
+   - The damping current comes from the bias bank at its final value through
+     a 1:1 mirror.
+
+Drain movement of the charge devices
+   THD of the core alone was -34.4 dBc. The charge devices' drains moved with
+   the charge current through the pmos mirror diode, and DIBL turned that
+   movement into second harmonic. Cascodes biased one gate-source drop above
+   vlo hold those drains still, and the core alone reached -37.4 dBc.
+
+Larger loop devices oscillated
+   Loop devices of w = 60, l = 3 um, tried to cut flicker noise, put about
+   4.5 pF on each follower source node. The follower loop rang and the
+   transient showed a 200 nA limit cycle. The loop devices stay at w = 40,
+   l = 2 um.
+
+Bias bank
+---------
+
+Filtered gate line set by leakage
+   The first filter was a back-to-back pmos pseudo-resistor with the damping
+   groups switched at their gates. In the operating point the filtered line
+   sat 0.16 V to 0.33 V away from the diode, held there by junction leakage of
+   the gate switches and of the pseudo-resistor itself against more than
+   1 TOhm. In silicon it would drift there within seconds. The groups now
+   always conduct and are steered at their drains, so the line carries gates
+   only, and the filter resistor is a subthreshold nfet in deep n-well biased
+   by a replica at I_B/80 (about 50 MOhm, 190 Hz with 16 pF). The line now
+   sits within 20 uV of the diode.
+
+Input and output stages
+-----------------------
+
+Distortion from the input mirror's bandwidth
+   THD of the whole channel was -33.4 dBc although the input mirror alone
+   gave -49 dBc and the core alone -37.4 dBc. The test tone's second harmonic
+   falls at f0, where the bandpass has three times the gain it has at 10 kHz,
+   and the mirror's pole (100 kHz to 400 kHz) moved with the photocurrent over
+   the cycle. A larger mirror made it worse. The constant part of the offset
+   current, c0 = 3 I_B, now runs through the mirror with the photocurrent, so
+   the mirror's bandwidth hardly moves. THD is -36.3 dBc.
+
+Booster gain too high
+   With a booster and load of l = 0.5 um the booster gain was about 70, and
+   the regulated-cascode loop had 34 degrees of margin at 160 nA background,
+   I_B = 20 nA. A minimum-length booster and a 0.2 um load give a gain of
+   about 20.
+
+Photodiode node too high
+   A 20/0.5 booster put pd at 0.615 V at ss_cold with I_B = 60 nA. Widening it
+   into weak inversion (30/0.15) holds pd below 0.58 V.
+
+Input mirror gain error
+   At l = 1 the photocurrent copy was 2.15% low at ss_cold, because its drain
+   sits 0.5 V from the diode's. l = 4 fixed the error but raised the diode's
+   source-gate drop until the cascode ran in triode. l = 1.5 with w = 20 is
+   the compromise (1.5% worst).
+
+Booster pole too low
+   The booster's output pole was 1.4 times the loop crossover, mostly from the
+   booster's own capacitance. Narrowing the booster and shortening its load
+   moved it to 2.95 times.
+
+Clamp gate too resistive
+   The gate that shorts R_f measured 57 kOhm at ss_cold, where both devices
+   are barely on at mid-supply, and moved the clamped output 5.8 mV per 100 nA
+   at isig. Tripling the width brought it to 13 kOhm.
+
+Output stage polarity
+   The second stage was first taken from the wrong side of the mirror load,
+   which made isig the non-inverting input. The input gates were swapped.

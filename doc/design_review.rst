@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were built, by reading the
+specification and the plan and working each case through by hand. The first
+round found R1 to R10 and the plan was fixed before design started. The second
+round found S1 to S3, which were built into the first cut. Every fix is in the
+circuits and benches listed in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The lossless state's DC (input DC plus offset less I_q/Q) went negative
+       at low background and at Q = 0.5.
+     - blocking
+     - ioff is the damping share plus c0 and is summed with the photocurrent,
+       so the lossless state sits at the background plus c0 at every Q and I_B.
+     - ac, background and thd print min_current_na; fullscale prints the
+       class-A margin.
+   * - R2
+     - The noise budget left out the referral of core noise by the state's
+       DC over the integrator current, and mirror gain on bias copies.
+     - blocking
+     - I_int = 8 I_B with 62 pF per integrator, filtered bias line,
+       1:1 damping mirror, charge currents taken through followers whose own
+       noise is common to both terms of a node, 60 kHz output pole.
+     - noise bench (in_noise_pa, dr_db).
+   * - R3
+     - At I_B = 20 nA or Q = 4 the output state was driven negative by a
+       full-scale tone.
+     - serious
+     - Full scale is stated to scale with I_B/40 nA and with 2/Q above Q = 2.
+     - fullscale bench at Q = 4 with a 60 nA p-p tone.
+   * - R4
+     - A full-scale tone at f0 at ss_cold did not fit a 0.6 V output window.
+     - serious
+     - tia_out swings 0.35 V to 1.35 V at ss_cold into 5 pF.
+     - Swing run of tia_out at ss_cold (design notes); channel bench.
+   * - R5
+     - 128 clocks of release gap did not cover the settling at low I_B and
+       high Q.
+     - serious
+     - Three phases: precharge for 256 clocks, 192 clocks at the Q = 0.5
+       damping, 64 clocks at the selected Q, release at clock 512.
+     - channel bench (release_step_mv, zt_release_mohm).
+   * - R6
+     - Enable high during power-up left the controller unreset.
+     - serious
+     - qbias_bank gives bias_ok once I_B flows; the controller clears
+       asynchronously on en low or bias_ok low.
+     - channel bench starts with en low; the reset test is not built yet.
+   * - R7
+     - Nothing drove the output in power-down and early in the reset.
+     - serious
+     - An always-on res_high_po divider holds out at vdd/2 through a
+       transmission gate while clamp is high.
+     - channel bench (powerdown_error_mv, enable_error_mv).
+   * - R8
+     - Leakage of switched-off damping groups moved Q at ff_hot.
+     - minor
+     - The groups always conduct and are steered to their output or to vss,
+       so an off group adds only the leakage of one steering switch.
+     - Crossing run, not built yet.
+   * - R9
+     - A booster sized at I_B = 40 nA left 57 degrees at I_B = 20 nA,
+       160 nA background and 0 C.
+     - minor
+     - The booster is sized at I_B = 20 nA, 160 nA background and 0 C.
+     - rgc_loop (worst over background and I_B).
+   * - R10
+     - The port table scaled the output from the core's current, which would
+       give 10 MOhm.
+     - minor
+     - R_f is 2.5 MOhm, for 5 MOhm from the photocurrent at a peak current
+       gain of 2.
+     - channel_zt row.
+   * - S1
+     - With the bias filters active when the selected Q is applied, idamp and
+       ioff stay near their Q = 0.5 values for milliseconds after release,
+       and a qsel change never raises rst.
+     - serious
+     - The controller drives byp, which bypasses the bias filter from enable
+       or a qsel change until clock 480; a qsel change restarts the sequence
+       at clock 256. The damping groups are steered at their drains, so no
+       discharged gate is switched onto the filtered line.
+     - channel bench (zt_release_mohm, the transimpedance over the first two
+       periods after release).
+   * - S2
+     - With c0 = 2 I_B a full-scale tone at f0 on the lowest background takes
+       the lossless state below zero at Q = 2.4.
+     - serious
+     - c0 = 3 I_B, which leaves the lossless state above 20% of its
+       quiescent current at Q = 2.4 and at Q = 4.
+     - fullscale bench (class_a_q2_pct, class_a_q4_pct).
+   * - S3
+     - The clamp tied the op-amp's output to its own reference input, so
+       offset moved the clamped level far from mid-supply.
+     - serious
+     - A second divider gives the clamp tap, apart from the one that feeds the
+       op-amp's reference input.
+     - clamp bench with 5 mV of offset of either sign (clamp_error_mv).

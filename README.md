@@ -1,0 +1,65 @@
+# llano-shaper
+
+llano-shaper is a current-mode bandpass shaper for the photodiode channel of an optical sensor on SKY130 at 1.8 V. It filters the photocurrent directly in the log domain, so the internal voltage swings are compressed logarithmically and the channel keeps its dynamic range at a low supply and on ambient light. A regulated-cascode input holds the photodiode node, a second-order log-domain bandpass of nfet_01v8 in deep n-well shapes the current, a ratioed mirror bank sets every bias current from the bench current I_B, and a Miller two-stage transimpedance amplifier hands a mid-supply voltage to the chip's ADC. A synthesised controller holds the output clamped and the filter in reset until the bias has settled after enable.
+
+```
+                                   ioff
+ pd --+--[rgc_input]--iin--->+---->[lbp_core]--isig-->+--[tia_out]--+-- out (5 pF)
+      |        ^   ^ imir    ^        ^  ^  ^   ^     ^   ^   ^     |
+    3 pF     ibst  |        ioff  idamp iq vbp rst  isub itia clamp  vmid, clamp tap
+ (bench)       |   |         |        |  |  |   |     |   |   |
+               +---+--------[qbias_bank]----+---+-----+---+   |
+                         ^ ib (bench)  ^ bias_en, byp, dsel    | bias_ok
+                         |             |                       v
+             clk, en, qsel[1:0] ---> [llano_ctrl] --> rst, clamp, byp, dsel, ready
+```
+
+## Results
+
+All figures come from simulations of the schematic (hand-written SPICE of every block, the controller as kit standard cells) with estimated junction and wire loads. The layout of the core is not drawn yet, so no figure is extracted. Each figure names the bench that made it, run by `signoff run signoff/llano_shaper.toml`. The figures below are from that run at the named corner.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 V to 1.9 V |
+| pd | analog in | photodiode cathode; the IP sources the photocurrent (20 nA to 160 nA background plus signal) |
+| ib | analog in | bias current I_B sunk into the IP, 40 nA nominal, 20 nA to 60 nA |
+| out | analog out | vdd/2 plus 5 MOhm times the photocurrent's component at f0, 5 pF load; vdd/2 while clamped or powered down |
+| clk | digital in | 1 MHz within 10% |
+| en | digital in | asynchronous enable, active high |
+| qsel[1:0] | digital in | Q setting: 00 gives 0.5, 01 gives 1, 10 gives 2 (nominal), 11 gives 4 |
+| ready | digital out | high once the output is released |
+
+## Use
+
+Set-up on a fresh machine and the main job, the whole channel with its controller at typical (enable, release, a 20 kHz tone):
+
+    make channel
+
+The tests, as CI runs them (Python tests, then `signoff run` on every configuration, then the pending list):
+
+    make test
+
+`make channel` and `make test` install the Python packages that the project imports into `build/venv` and build the sizing tables and the controller's netlist from source. The EDA tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog and the sky130A kit in `$PDK_ROOT`.
+
+## Sign-off
+
+The project needs `signoff`, which judges every row of the specification from the project's benches at the typical, slow-cold and fast-hot corners and over a fixed-seed mismatch run. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: rgc_input, lbp_core, qbias_bank, tia_out, and the levels llano_analog and llano_shaper |
+| rtl/ | the controller llano_ctrl in SystemVerilog, its Yosys script and the script that turns the gate netlist into a SPICE subcircuit of kit cells |
+| benches/ | ngspice decks, one a bench |
+| sizing/ | the ngspice sweep behind the gm/ID tables and one sizing script a block |
+| llano/ | measurement code (f0, Q, THD, noise integration) and the table look-ups |
+| tests/ | pytest cases of the measurement code, and the planted faults |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | datasheet, design review and design notes |
