@@ -2,7 +2,8 @@
 .subckt qbias_bank vdd vss ib bias_en byp byp_b dsel3 dsel2 dsel1 dsel0 dsel_b3 dsel_b2 dsel_b1 dsel_b0
 + idamp ioff imir iq isub ibst itia bias_ok vpf
 
-* nmos unit: w=0.42 l=8 at i_b/2 (ic about 3, gm/id 9/V); pmos unit: w=0.42 l=8 at i_b/4
+* nmos unit w=0.42 l=8 at i_b/2 (vgs 0.56 V, gm/id 20.5/V); pmos unit w=0.42 l=8 at i_b/4 (vsg 1.07 V,
+* gm/id 15.8/V, gm/gds 3090), the same unit as the core's follower sources on vpf
 
 * enable
 xm_eni bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -62,15 +63,17 @@ c_pf vdd vpf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 xm_byn vpf byp vpg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_byp vpf byp_b vpg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* quiescent and subtraction currents, 4 i_b each
+* quiescent current i_q = 4 i_b, twice over for the core's reference diode, and the subtraction
+* current isub = i_q at the output node
 xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_sub isub vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * offset base c0 = 3 i_b, delivered through the input mirror
 xm_c0 imir vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* damping groups of 8, 4, 2 and 1 units of i_b/4 and offset groups four times larger;
-* the groups always conduct and are steered to their output or to vss, so that vpf carries gates only
+* damping groups of 64, 32, 16 and 8 units give idamp = i_int/q for q = 0.5, 1, 2 and 4; the offset
+* groups, half as large, give the damping share of ioff; the groups always conduct and are steered to
+* their output or to vss, so that vpf carries gates only
 xm_d3 dg3 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d3n idamp dsel3 dg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d3p idamp dsel_b3 dg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

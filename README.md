@@ -18,7 +18,24 @@ llano-shaper is a current-mode bandpass shaper for the photodiode channel of an 
 
 All figures come from simulations of the schematic (hand-written SPICE of every block, the controller as kit standard cells) with estimated junction and wire loads. The layout of the core is not drawn yet, so no figure is extracted. Each figure names the bench that made it, run by `signoff run signoff/llano_shaper.toml`. The figures below are from that run at the named corner.
 
-RESULTS_TABLE
+| Row of the specification | Figure, worst over corners | Limit | Bench, corners |
+|---|---|---|---|
+| f0 at I_B = 40 nA | 19.3 kHz to 20.2 kHz | 14 to 26 kHz | ac, tt ss_cold ff_hot |
+| f0 over 30 mismatch samples | 16.2 kHz to 23.5 kHz | 14 to 26 kHz | ac, tt |
+| f0(60 nA) / f0(20 nA) | 2.79 to 2.83 | 2.7 to 3.3 | tune, three corners |
+| Q at the nominal setting | 1.99 to 2.02 | 1.6 to 2.4 | ac, three corners |
+| Q over 30 mismatch samples | 1.74 to 2.34 | 1.6 to 2.4 | ac, tt |
+| THD, 120 nA p-p at 10 kHz on 100 nA | -35.9 dBc | -34 dBc at most | thd, three corners |
+| input-referred noise, 1 to 100 kHz | 144.9 pA | 150 pA at most | noise, tt |
+| dynamic range | 49.3 dB | 49 dB at least | noise, tt |
+| passband gain over 20 to 160 nA background | 0.10 dB | 1 dB at most | background, three corners |
+| supply current, I_B excluded | 20.9 uA | 50 uA at most | supply, tt |
+| output-stage phase margin | 73.0 deg | 55 deg at least | tia_loop, three corners |
+| input-loop phase margin | 80.5 deg | 55 deg at least | rgc_loop, three corners |
+| class-A margin, full scale at f0, Q = 2 and 4 | 22.9 % | 10 % at least (own row) | fullscale, three corners |
+| clamped level with 5 mV of offset | 20.6 mV | 50 mV at most (own row) | clamp, three corners |
+
+Every figure is from the schematic. The stretch goals are not met (THD -36 dBc against -46 dBc, dynamic range 49.3 dB against 54 dB). The datasheet (doc/datasheet.rst) gives the figures at each corner.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
