@@ -1,5 +1,5 @@
 channel: whole IP with its controller, enable, release and a 20 kHz tone
-.option num_threads=1 klu
+.option num_threads=1
 .include $ROOT/benches/ip.inc
 
 .control

@@ -1,5 +1,5 @@
 supply: current from vdd of the released channel and its clocked controller, I_B excluded
-.option num_threads=1 klu
+.option num_threads=1
 .include $ROOT/spice/llano_analog.spice
 .include $ROOT/build/ctrl/llano_ctrl.spice
 .include $ROOT/benches/released.inc

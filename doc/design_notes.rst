@@ -110,3 +110,37 @@ Clamp gate too resistive
 Output stage polarity
    The second stage was first taken from the wrong side of the mirror load,
    which made isig the non-inverting input. The input gates were swapped.
+
+Controller
+----------
+
+Miscount at transistor level
+   The controller's gate netlist simulated correctly in Icarus, but in the
+   channel bench at transistor level it released the output after 16 clocks
+   when the transient's largest step was 0.5 us. The kit cells' internal nodes
+   hold femtofarads, and with long steps between clock edges a flop settled on
+   the wrong side of an edge. The channel and supply benches limit the step to
+   0.2 us and use the default sparse solver; with KLU the same run miscounted.
+
+Clock buffer
+   A clock buffer inserted at synthesis, meant to sharpen the clock edge from
+   the pin, made the transistor-level counter stall after 256 clocks in the
+   channel bench, so the output was never released. The flops take the clock
+   pin directly again (71 cells), which released the output at 542.5 us in the
+   channel bench at tt.
+
+Bias start-up slower than the sequence
+   With I_B = 40 nA alone charging the filtered gate line of the bias bank
+   (16 pF and the gates of about 280 pmos units), the line took about 300 us
+   to settle after enable, longer than the 256 clocks of precharge. A
+   fast-start branch at ten times the diode current and the same current
+   density drives the line while byp is high, and the line now settles within
+   about 60 us.
+
+Operating point at ss_cold
+   At ss_cold the operating point of the whole channel failed with the default
+   100 Newton iterations, and gmin and source stepping settled on a latched
+   state with microamperes in the lossless charge mirror. ngspice then fell back
+   to a transient operating point, after which the small-signal analysis gave
+   wrong results. The analog benches give more iterations and initial guesses
+   at the loop nodes, and the operating point converges at all three corners.

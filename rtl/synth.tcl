@@ -20,11 +20,6 @@ synth -top llano_ctrl -flatten
 select -assert-none {t:$*latch*} {t:$_DLATCH*}
 
 dfflibmap -liberty $liberty {*}$avoid
-
-# one buffer takes the slow clock edge from outside, so the flops see a sharp one
-setattr -set clkbuf_sink 1 {=sky130_fd_sc_hd__df*/w:CLK}
-clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A
-
 abc -liberty $liberty {*}$avoid
 opt_clean
 
