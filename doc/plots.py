@@ -20,19 +20,24 @@ def load(path):
     return np.loadtxt(path, skiprows=1, ndmin=2)
 
 
+def finish(fig, ax, xlabel, ylabel, title, name, **legend):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(**legend)
+    fig.tight_layout()
+    fig.savefig(OUT / name, dpi=100)
+
+
 def transimpedance():
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         data = load(RUNS / "ac" / corner / "ac.dat")
         ax.semilogx(data[:, 0], data[:, 1] / 1e6, label=corner)
     ax.set_xlim(1e3, 2e5)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("transimpedance (MOhm)")
-    ax.set_title("ac bench, I_B = 40 nA, Q setting 2, schematic")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    fig.tight_layout()
-    fig.savefig(OUT / "transimpedance.png", dpi=100)
+    finish(fig, ax, "frequency (Hz)", "transimpedance (MOhm)",
+           "ac bench, I_B = 40 nA, Q setting 10, schematic", "transimpedance.png")
 
 
 def noise():
@@ -43,13 +48,8 @@ def noise():
     ax.loglog(density[:, 0], density[:, 1] / response[:, 1].max() * 1e15, label="output over peak transimpedance")
     ax.loglog(density[:, 0], density[:, 1] / zt * 1e15, "--", label="output over transimpedance")
     ax.axvspan(1e3, 1e5, color="0.9")
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("input noise (fA/rtHz)")
-    ax.set_title("noise bench, tt, 100 nA background, schematic")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    fig.tight_layout()
-    fig.savefig(OUT / "noise.png", dpi=100)
+    finish(fig, ax, "frequency (Hz)", "input noise (fA/rtHz)",
+           "noise bench, tt, 100 nA background, schematic", "noise.png")
 
 
 def channel():
@@ -57,13 +57,9 @@ def channel():
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ax.plot(data[:, 0] * 1e6, data[:, 1], label="out")
     ax.plot(data[:, 0] * 1e6, data[:, 2] * 0.2 + 0.5, label="clamp (scaled)")
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("voltage (V)")
-    ax.set_title("channel bench, tt: enable at 5 us, 20 nA p-p at 20 kHz, schematic")
-    ax.grid(True, alpha=0.3)
-    ax.legend(loc="lower left")
-    fig.tight_layout()
-    fig.savefig(OUT / "channel.png", dpi=100)
+    finish(fig, ax, "time (us)", "voltage (V)",
+           "channel bench, tt: enable at 5 us, 20 nA p-p at 20 kHz, schematic", "channel.png",
+           loc="lower left")
 
 
 def main():
