@@ -144,3 +144,10 @@ Operating point at ss_cold
    to a transient operating point, after which the small-signal analysis gave
    wrong results. The analog benches give more iterations and initial guesses
    at the loop nodes, and the operating point converges at all three corners.
+
+Release at the slow and fast corners
+   In the channel bench the transistor-level controller released the output at
+   tt (530.5 us) but never at ss_cold and ff_hot, although bias_ok rose and the
+   counter ran. The gate netlist releases at clock 512 in Icarus at every
+   setting tried. This stays open: a tighter charge tolerance for the
+   transient (chgtol 1e-16) is the next attempt, at about twice the run time.
