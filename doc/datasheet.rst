@@ -231,7 +231,17 @@ Whole channel
 
 The channel bench runs the IP with its controller as kit cells: power-down
 until en rises at 5 us, the start-up sequence, release, and a 20 nA p-p tone
-at 20 kHz on 100 nA of background.
+at 20 kHz on 100 nA of background. At tt the output is released at 530.5 us.
+From 100 us after release the transimpedance at 20 kHz is 4.46 MOhm and the
+output sits 31 mV above half the supply; over the first two periods after
+release the transimpedance is 4.25 MOhm, and the step at release is 4.5 mV.
+In power-down the output stays within 0.06 mV of half the supply.
+
+At ss_cold and ff_hot the transistor-level controller did not release the
+output within the 820 us of the run, although the bias came up and the counter
+ran; the gate netlist releases at clock 512 in Icarus. This is an open item of
+the sign-off, and the output level after release is not measured at those
+corners.
 
 .. image:: channel.png
 

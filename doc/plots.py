@@ -58,7 +58,7 @@ def channel():
     ax.plot(data[:, 0] * 1e6, data[:, 1], label="out")
     ax.plot(data[:, 0] * 1e6, data[:, 2] * 0.2 + 0.5, label="clamp (scaled)")
     finish(fig, ax, "time (us)", "voltage (V)",
-           "channel bench, tt: enable at 5 us, 20 nA p-p at 20 kHz, schematic", "channel.png",
+           "channel bench, tt, schematic", "channel.png",
            loc="lower left")
 
 

@@ -29,7 +29,9 @@ All figures come from simulations of the schematic (hand-written SPICE of every 
 | input-referred noise, 1 to 100 kHz | 144.9 pA | 150 pA at most | noise, tt |
 | dynamic range | 49.3 dB | 49 dB at least | noise, tt |
 | passband gain over 20 to 160 nA background | 0.10 dB | 1 dB at most | background, three corners |
-| supply current, I_B excluded | 20.9 uA | 50 uA at most | supply, tt |
+| supply current, I_B excluded | 20.8 uA | 50 uA at most | supply, tt |
+| passband transimpedance of the whole channel after release | 4.46 MOhm | 4 to 6 MOhm | channel, tt |
+| output level after release, less half the supply | 31 mV at tt; not measured at ss_cold and ff_hot, where the controller did not release (open) | -100 to 100 mV | channel, three corners |
 | output-stage phase margin | 73.0 deg | 55 deg at least | tia_loop, three corners |
 | input-loop phase margin | 80.5 deg | 55 deg at least | rgc_loop, three corners |
 | class-A margin, full scale at f0, Q = 2 and 4 | 22.9 % | 10 % at least (own row) | fullscale, three corners |
