@@ -188,7 +188,7 @@ Figures at the three corners of the specification (tt; ss_cold: ss, 1.7 V,
 
 At tt only: input-referred noise 144.9 pA over 1 kHz to 100 kHz (noise), which
 gives 49.3 dB of dynamic range for a 120 nA p-p tone, and a supply current of
-20.9 uA with I_B excluded (supply). Over 30 fixed-seed mismatch samples at tt
+20.8 uA with I_B excluded (supply). Over 30 fixed-seed mismatch samples at tt
 (ac) f0 ranges from 16.2 kHz to 23.5 kHz and Q from 1.74 to 2.34.
 
 The stretch goals are not met: THD is -36 dBc against -46 dBc, and the dynamic
