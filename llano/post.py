@@ -34,7 +34,7 @@ def emit(name, value, digits=4):
 
 def min_current(folder, name="loop.dat"):
     _, data = read(folder, name)
-    currents = np.abs(data[:, 1:]) if data.shape[0] > 1 else np.abs(data[:, 1:])
+    currents = np.abs(data[:, 1:])
     if currents.shape[1] < 2:
         raise measure.MeasureError(f"{name}: no device currents")
     return float(currents.min())
