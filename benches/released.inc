@@ -17,7 +17,6 @@ cload out 0 5p
 .nodeset v(xa.xcore.n1)=0.4 v(xa.xcore.n2)=0.4 v(xa.xcore.k1)=0.7 v(xa.xcore.k2)=0.72 v(xa.vbp)=0.74
 .nodeset v(xa.isig)={vdd/2} v(out)={vdd/2} v(xa.xcore.f1)=0.67 v(xa.xcore.f2)=0.67
 
-
 * controls through 1 kohm, as the controller leaves them after release; sel0 to sel3 pick the q group
 .param sel3=0 sel2=0 sel1=1 sel0=0
 ven en_s 0 {vdd}

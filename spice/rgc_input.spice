@@ -16,7 +16,8 @@ xload boost ibst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 m=10 ad=0.145 as=0.
 xbias ibst ibst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * photocurrent mirror
-* gm/ID 21 to 18 from 20 to 220 nA, vsg 0.76 to 0.89 V leaves the cascode 0.14 V of drain headroom at ss_cold
+* with c0 on top it carries 140 to 340 nA, vsg 0.86 to 0.92 V and gm/id 17.9 to 17.5/V; the cascode keeps
+* 0.18 V of drain headroom at ss_cold and 20 nA of background
 * l=1.5 holds the copy within 1.5% while its drain sits up to 0.5 V from the diode voltage
 xdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcopy iin mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
