@@ -11,7 +11,7 @@ xm_in iin iin vlo vlo sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 p
 * lossy follower, v(n1) = v(c1) - vgs(i_int); m_fb1 holds it at i_int = 8 i_b (320 nA)
 xm_fa1 f1 c1 n1 n1 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm_fb1 n1 f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_pf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * lossy charge i_int (iin + ioff) / y1, 600 nA quiescent, turned into c1 by a pmos mirror
 * (w=16 l=1, gm/id 17.3/V, pole near 4 MHz)
@@ -34,7 +34,7 @@ xm_out isig c1 vlo vlo sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 
 * lossless follower, v(n2) = v(c2) - vgs(i_int)
 xm_fa2 f2 c2 n2 n2 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm_fb2 n2 f2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_pf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * lossless charge i_int y1 / z into c2 (230 nA)
 xm_ch2 h2 c1 n2 n2 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -50,7 +50,7 @@ xm_y2 c2 iq n2 n2 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80
 * cascode bias one vgs above vlo (0.59 V at i_b); the cascodes hold the charge devices' drains
 * still, since a moving drain shifts vgs by its dibl (7 mV/V at l=2) and shows up as second harmonic
 xm_cb vcb vcb vlo vlo sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_pcb vcb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pcb vcb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common source rail of the loops, about 0.4 V; every loop crosses it once up and once down
 xm_lo vlo vlo vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6

@@ -10,26 +10,26 @@ xm_eni bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 xm_enp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * i_b input diode, always conducting; its gate line nb is cut off and grounded in power-down
-xm_ib ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ib ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_nbn nb bias_en ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_nbp nb bias_en_b ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_nbz nb bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sinks: 10 i_b each to the booster and the output amplifier
-xm_bst ibst nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_tia itia nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_bst ibst nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_tia itia nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pmos diode fed with i_b; its gate line vpg is pulled to vdd in power-down
-xm_pf vpg nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_pd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pf vpg nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pgz vpg bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fast start while byp is high: ten times the diode current at the same density pulls the gate line
 * and its filter capacitor down within tens of microseconds, where i_b alone would take 300 us
 xm_fsg nbf byp nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_fsz nbf byp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_fsn vfs nbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_fsp vfs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=40 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fsn vfs nbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_fsp vfs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=40 mult=40 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_fsn2 vpg byp vfs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_fsp2 vpg byp_b vfs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -65,47 +65,47 @@ xm_byp vpf byp_b vpg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 
 * quiescent current i_q = 4 i_b, twice over for the core's reference diode, and the subtraction
 * current isub = i_q at the output node
-xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_sub isub vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_sub isub vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * offset base c0 = 3 i_b, delivered through the input mirror
-xm_c0 imir vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_c0 imir vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=12 mult=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * damping groups of 64, 32, 16 and 8 units give idamp = i_int/q for q = 0.5, 1, 2 and 4; the offset
 * groups, half as large, give the damping share of ioff; the groups always conduct and are steered to
 * their output or to vss, so that vpf carries gates only
-xm_d3 dg3 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d3 dg3 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=64 mult=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d3n idamp dsel3 dg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d3p idamp dsel_b3 dg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d3z dg3 dsel_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_o3 og3 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o3 og3 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o3n ioff dsel3 og3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o3p ioff dsel_b3 og3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o3z og3 dsel_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xm_d2 dg2 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d2 dg2 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d2n idamp dsel2 dg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d2p idamp dsel_b2 dg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d2z dg2 dsel_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_o2 og2 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o2 og2 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o2n ioff dsel2 og2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o2p ioff dsel_b2 og2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o2z og2 dsel_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xm_d1 dg1 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d1 dg1 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d1n idamp dsel1 dg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d1p idamp dsel_b1 dg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d1z dg1 dsel_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_o1 og1 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o1 og1 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o1n ioff dsel1 og1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o1p ioff dsel_b1 og1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o1z og1 dsel_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xm_d0 dg0 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d0 dg0 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d0n idamp dsel0 dg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d0p idamp dsel_b0 dg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d0z dg0 dsel_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_o0 og0 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_o0 og0 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o0n ioff dsel0 og0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o0p ioff dsel_b0 og0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o0z og0 dsel_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -115,7 +115,7 @@ xm_kr vkr vkr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 p
 xr_kr vkr vkre vss sky130_fd_pr__res_high_po w=0.35 l=1080
 xm_kre vkre bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_kp ok_n vkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_kn ok_n nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_kn ok_n nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_okn bias_ok ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_okp bias_ok ok_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -12,7 +12,7 @@ xbooster boost pd vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=6
 * booster load
 * ten copies of the bias diode turn 10 I_B into 100 I_B, gm/ID 16
 * l=0.2 keeps the booster output pole near 12 MHz at ss_cold, three times the loop crossover
-xload boost ibst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xload boost ibst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 m=10 mult=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbias ibst ibst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * photocurrent mirror

@@ -11,16 +11,16 @@ xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=2 ad=0.447 as=0.447 pd=3.66 
 * input stage
 * The pair sits in its own p-well with body on the tail, which keeps about
 * 0.3 V across the tail at ss_cold with vmid at 0.85 V.
-xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=2 ad=0.447 as=0.447 pd=3.66 ps=3.66 m=4 $ 1.6 uA
+xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=2 ad=0.447 as=0.447 pd=3.66 ps=3.66 m=4 mult=4 $ 1.6 uA
 xmin1 d1 inn tail tail sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ gm/id 23, vgs 0.53 V, gm 18 uS
 xmin2 d2 inp tail tail sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xml1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 $ same density as xmout, no systematic offset
-xml2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xml1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ same density as xmout, no systematic offset
+xml2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 cwell tail vss 60f $ p-well to deep n-well, estimate
 
 * output stage
-xmout out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=14 $ 5.6 uA, gm 84 uS, pole 2.2 MHz on 5 pF
-xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=2 ad=0.447 as=0.447 pd=3.66 ps=3.66 m=14
+xmout out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=14 mult=14 $ 5.6 uA, gm 84 uS, pole 2.2 MHz on 5 pF
+xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=2 ad=0.447 as=0.447 pd=3.66 ps=3.66 m=14 mult=14
 
 * miller compensation
 xrz d2 cz vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kOhm, zero in the left half-plane from I_B = 20 nA up
