@@ -14,7 +14,7 @@ cload out 0 5p
 * initial guesses at the loop nodes; at ss_cold newton otherwise wanders into a latched state of
 * the loops with microamperes in the lossless charge mirror
 .nodeset v(xa.xcore.c1)=0.88 v(xa.xcore.c2)=0.88 v(xa.xcore.vlo)=0.42 v(xa.sum)=0.9 v(xa.iq)=0.88
-.nodeset v(xa.xcore.n1)=0.4 v(xa.xcore.n2)=0.4 v(xa.xcore.k1)=0.7 v(xa.xcore.k2)=0.72 v(xa.vbp)=0.74
+.nodeset v(xa.xcore.n1)=0.4 v(xa.xcore.n2)=0.4 v(xa.vbp)=0.74
 .nodeset v(xa.isig)={vdd/2} v(out)={vdd/2} v(xa.xcore.f1)=0.67 v(xa.xcore.f2)=0.67
 
 * controls through 1 kohm, as the controller leaves them after release; sel0 to sel3 pick the q group
