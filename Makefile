@@ -8,9 +8,9 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing ctrl channel test clean
+.PHONY: all venv tables sizing ctrl layout channel test clean
 
-all: tables ctrl
+all: tables ctrl layout
 
 venv: $(VENV)/done
 
@@ -38,6 +38,11 @@ ctrl: $(BUILD)/ctrl/llano_ctrl.spice
 $(BUILD)/ctrl/llano_ctrl.spice: rtl/llano_ctrl.sv rtl/synth.tcl rtl/spice_netlist.py $(VENV)/done
 	yosys -q -c rtl/synth.tcl
 	$(PYTHON) rtl/spice_netlist.py
+
+layout: $(BUILD)/layout/lbp_core.gds
+
+$(BUILD)/layout/lbp_core.gds: layout/lbp_core.py | $(VENV)/done
+	$(PYTHON) layout/lbp_core.py $@ doc/lbp_core_layout.png
 
 channel: all
 	signoff sim signoff/llano_shaper.toml channel --corner tt --samples 0

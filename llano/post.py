@@ -49,6 +49,14 @@ def ac(folder):
     emit("min_current_na", min_current(folder) * 1e9)
 
 
+def core(folder):
+    _, data = read(folder, "ac.dat", 2)
+    result = measure.bandpass(data[:, 0], data[:, 1])
+    emit("f0_khz", result["f0"] / 1e3)
+    emit("q", result["q"])
+    emit("gain_peak", result["peak"])
+
+
 def tune(folder):
     f0 = {}
     for bias in (20, 60):
@@ -123,7 +131,7 @@ def fullscale(folder):
         emit(f"class_a_{setting}_pct", 100 * float(ratio.min()))
 
 
-COMMANDS = {"ac": ac, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel, "fullscale": fullscale}
+COMMANDS = {"ac": ac, "core": core, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel, "fullscale": fullscale}
 
 
 def main(argv):

@@ -65,18 +65,4 @@ xm_r1p c1 rst_b iq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xm_r2n c2 rst iq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_r2p c2 rst_b iq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* p-well to deep n-well junctions of the floating-source devices (estimates, 44 x 6 um wells)
-c_w_c1 c1 vdd 100f
-c_w_n1 n1 vdd 300f
-c_w_n2 n2 vdd 300f
-c_w_lo vlo vdd 500f
-c_w_h1 h1 vdd 300f
-c_w_h2 h2 vdd 300f
-
-* wiring (estimates)
-c_x_in iin vss 50f
-c_x_k1 k1 vss 20f
-c_x_k2 k2 vss 20f
-c_x_f1 f1 vss 20f
-c_x_f2 f2 vss 20f
 .ends lbp_core

@@ -70,3 +70,17 @@ def test_channel_transimpedance_and_level(tmp_path, capsys):
     assert float(lines["zt_mohm"]) == pytest.approx(5.0, rel=0.01)
     assert float(lines["mid_error_mv"]) == pytest.approx(20.0, abs=0.5)
     assert float(lines["release_us"]) == pytest.approx(530.0, abs=0.1)
+
+
+def test_core_centre_frequency_and_q(tmp_path, capsys):
+    write(tmp_path, "ac.dat", ["frequency", "gain"], response(1.9, f0=19.5e3, q=2.0))
+    post.core(tmp_path)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["f0_khz"]) == pytest.approx(19.5, rel=0.01)
+    assert float(lines["q"]) == pytest.approx(2.0, rel=0.02)
+    assert float(lines["gain_peak"]) == pytest.approx(1.9, rel=0.01)
+
+
+def test_core_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.core(tmp_path)
