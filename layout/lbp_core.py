@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
-# device sizes: total w and l in um, and the fingers (or m units) each is drawn as
+# device sizes, total w and l in um and the fingers (or m units) each is drawn as
 SIZE = {
     "loop": (40, 2, 4),        # xm_in xm_fa1 xm_ch1 xm_cc1 xm_x1 xm_out xm_fa2 xm_ch2 xm_cc2 xm_y2
     "q": (80, 2, 8),           # xm_q
@@ -72,11 +72,6 @@ def via1(x, y):
 def via2(x, y):
     square("via2", x, y, 0.2)
     rect("met2", x - 0.2, y - 0.16, x + 0.2, y + 0.16)
-
-
-def via3(x, y):
-    square("via3", x, y, 0.2)
-    square("met4", x, y, 0.4)
 
 
 def finger(size):
@@ -255,7 +250,7 @@ def build(center=45.0):
 
     band = Band("p")
     x = x0 = center - 26
-    x = band.stack(x + 1.2, "pcb", *fingers([("vcb", "vbp")] * 2, "vdd")) + 1.5
+    x = band.stack(x + 1.2, "pcb", *fingers([("vcb", "vbp")] * (SIZE["pcb"][2] // 2), "vdd")) + 1.5
     x = band.stack(x, "reset", ["c1", "iq"], ["rst_b"]) + 1.5
     x = band.stack(x, "reset", ["c2", "iq"], ["rst_b"]) + 1.2
     band.tap(x0, x, "vdd")
@@ -313,14 +308,14 @@ rect("met2", dn[2] - 1.15, ring_y - 0.16, trunk_x["vdd"] + 0.25, ring_y + 0.16)
 via2(trunk_x["vdd"], ring_y)
 reach["vdd"].append(ring_y)
 
-# integrating capacitors: columns of c1 and c2 units in common centroid, a ring of dummies
-# tied to vlo on both plates, and one dummy in each centre column cell
+# integrating capacitors in columns of c1 and c2 units about a common centroid, inside a ring
+# of dummies whose plates are both on vlo; four more dummies on the centre row leave 34 units each
 pitch = MIM_SIDE + 2
 columns, rows = 8, (2 * MIM_UNITS + 4) // 8
 pattern = ["c1", "c2", "c1", "c2", "c2", "c1", "c2", "c1"]
 height = (rows + 2) * pitch
 mim_x = trunk_x[nets[-1]] + 12
-mim_y = (pmos_top + 0) / 2 - height / 2
+mim_y = pmos_top / 2 - height / 2
 plate = (mim_x - 2, mim_y - 2, mim_x + (columns + 2) * pitch, mim_y + height)
 rect("met3", *plate)
 strip = {"c1": [], "c2": []}
@@ -369,23 +364,26 @@ for net, x in trunk_x.items():
     rect("met3", x - 0.25, low, x + 0.25, high)
 
 
-def picture(path):
-    colours = [((64, 20), "#d9ead3", 1.0), ((64, 18), "#e6e0f0", 1.0), ((70, 20), "#f6c26b", 0.5),
-               ((89, 44), "#b7791f", 0.5), ((65, 20), "#38a169", 0.9), ((65, 44), "#2f855a", 0.9),
-               ((66, 20), "#e53e3e", 0.8), ((68, 20), "#3182ce", 0.5), ((69, 20), "#805ad5", 0.5),
-               ((71, 20), "#4a5568", 0.35)]
-    figure, axes = plt.subplots(figsize=(9, 6), dpi=110)
-    flat = cell.copy("picture").flatten()
-    for layer, colour, alpha in colours:
-        shapes = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+def picture(path, regions):
+    colours = [("n-well", (64, 20), "#d9ead3", 1.0), ("deep n-well", (64, 18), "#d6cdea", 1.0),
+               ("met3", (70, 20), "#f6c26b", 0.6), ("MIM", (89, 44), "#b7791f", 0.5),
+               ("diffusion", (65, 20), "#38a169", 0.9), ("tap", (65, 44), "#276749", 0.9),
+               ("poly", (66, 20), "#e53e3e", 0.8), ("met1", (68, 20), "#3182ce", 0.5),
+               ("met2", (69, 20), "#805ad5", 0.5), ("met4", (71, 20), "#4a5568", 0.35)]
+    figure, axes = plt.subplots(figsize=(9, 6.4), dpi=110)
+    for name, layer, colour, alpha in colours:
+        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
     (x0, y0), (x1, y1) = cell.bounding_box()
+    for text, (x, y) in regions.items():
+        axes.text(x, y, text, ha="right" if x < x0 else "center", va="center", fontsize=7)
     axes.plot([x0 + 10, x0 + 60], [y0 - 8, y0 - 8], color="black", linewidth=2)
     axes.text(x0 + 35, y0 - 20, "50 um", ha="center", fontsize=8)
-    axes.set_xlim(x0 - 5, x1 + 5)
+    axes.set_xlim(x0 - 75, x1 + 5)
     axes.set_ylim(y0 - 25, y1 + 5)
     axes.set_aspect("equal")
     axes.axis("off")
+    axes.legend(loc="lower right", fontsize=7, ncol=5, frameon=False, bbox_to_anchor=(1.0, -0.06))
     axes.set_title(f"lbp_core, {x1 - x0:.0f} um x {y1 - y0:.0f} um", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
@@ -397,6 +395,11 @@ if __name__ == "__main__":
     library = gdstk.Library("lbp_core", unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(out)
-    picture(sys.argv[2] if len(sys.argv) > 2 else "doc/lbp_core_layout.png")
+    margin = left - 4
+    regions = {"pmos mirrors\nand followers": (margin, (pmos_bottom + pmos_top) / 2),
+               "p-well islands\nin deep n-well": (margin, (well_bottom + well_top) / 2),
+               "substrate nfets": (margin, well_bottom / 2),
+               "c1 and c2 units,\ndummy ring": (mim_x + 5 * pitch - 1, mim_y + height / 2)}
+    picture(sys.argv[2] if len(sys.argv) > 2 else "doc/lbp_core_layout.png", regions)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"lbp_core: {x1 - x0:.1f} um x {y1 - y0:.1f} um")

@@ -16,7 +16,7 @@ llano-shaper is a current-mode bandpass shaper for the photodiode channel of an 
 
 ## Results
 
-All figures come from simulations of the schematic (hand-written SPICE of every block, the controller as kit standard cells) with estimated junction and wire loads. The layout of the core is not drawn yet, so no figure is extracted. Each figure names the bench that made it, run by `signoff run signoff/llano_shaper.toml`. The figures below are from that run at the named corner.
+The figures in the table below come from simulations of the schematic (hand-written SPICE of every block, the controller as kit standard cells) with estimated junction and wire loads, run before the core was drawn. Each figure names the bench that made it, run by `signoff run signoff/llano_shaper.toml`, at the named corner.
 
 | Row of the specification | Figure, worst over corners | Limit | Bench, corners |
 |---|---|---|---|
@@ -38,6 +38,15 @@ All figures come from simulations of the schematic (hand-written SPICE of every 
 | clamped level with 5 mV of offset | 20.6 mV | 50 mV at most (own row) | clamp, three corners |
 
 Every figure is from the schematic. The stretch goals are not met (THD -36 dBc against -46 dBc, dynamic range 49.3 dB against 54 dB). The datasheet (doc/datasheet.rst) gives the figures at each corner.
+
+The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `signoff run signoff/lbp_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the core bench on the extracted netlist. The core occupies 446 um by 362 um, most of it the two MIM arrays.
+
+| Core bench, extracted | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| f0 | 19.71 kHz | 19.26 kHz | 19.51 kHz | 14 to 26 kHz |
+| Q | 2.00 | 1.97 | 2.02 | |
+
+![layout of the bandpass core](doc/lbp_core_layout.png)
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -78,7 +87,8 @@ The project needs `signoff`, which judges every row of the specification from th
 | rtl/ | the controller llano_ctrl in SystemVerilog, its Yosys script and the script that turns the gate netlist into a SPICE subcircuit of kit cells |
 | benches/ | ngspice decks, one a bench |
 | sizing/ | the ngspice sweep behind the gm/ID tables and one sizing script a block |
+| layout/ | the gdstk script that draws the bandpass core |
 | llano/ | measurement code (f0, Q, THD, noise integration) and the table look-ups |
 | tests/ | pytest cases of the measurement code, and the planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations of the channel and of the drawn core, and the pending list |
 | doc/ | datasheet, design review and design notes |
