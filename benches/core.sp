@@ -26,7 +26,7 @@ rrstb high rst_b 1k
 
 * initial guesses at the loop nodes, as in the channel benches
 .nodeset v(xcore.c1)=0.88 v(xcore.c2)=0.88 v(xcore.vlo)=0.42 v(iin)=0.9 v(iq)=0.88
-.nodeset v(xcore.n1)=0.4 v(xcore.n2)=0.4 v(xcore.k1)=0.7 v(xcore.k2)=0.72 v(vbp)=0.74
+.nodeset v(xcore.n1)=0.4 v(xcore.n2)=0.4 v(xcore.k1)=1.05 v(xcore.k2)=1.05 v(vbp)=0.74
 .nodeset v(xcore.f1)=0.67 v(xcore.f2)=0.67
 
 .control

@@ -26,7 +26,7 @@ xm_x1 c1 c2 n1 n1 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80
 * damping, idamp = i_int / q out of c1; strong inversion (gm/id 11.9/V) keeps its noise low
 * the sink is drawn 9% wider than its diode, which sets q = 2.0 at tt against the losses of the loops
 xm_dd idamp idamp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm_da c1 idamp vss vss sky130_fd_pr__nfet_01v8 w=0.92 l=16 ad=0.27 as=0.27 pd=2.42 ps=2.42
+xm_da c1 idamp vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=16 ad=0.28 as=0.28 pd=2.48 ps=2.48
 
 * output, the lossy state y1 (160 nA quiescent) sunk from isig
 xm_out isig c1 vlo vlo sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
