@@ -11,11 +11,21 @@ vpd vss_pd 0 0
 xa vdd 0 pd ib out en byp byp_b d3 d2 d1 d0 db3 db2 db1 db0 rst rst_b clamp clamp_b bias_ok llano_analog
 cload out 0 5p
 
-* initial guesses at the loop nodes; at ss_cold newton otherwise wanders into a latched state of
-* the loops with microamperes in the lossless charge mirror
-.nodeset v(xa.xcore.c1)=0.88 v(xa.xcore.c2)=0.88 v(xa.xcore.vlo)=0.42 v(xa.sum)=0.9 v(xa.iq)=0.88
-.nodeset v(xa.xcore.n1)=0.4 v(xa.xcore.n2)=0.4 v(xa.vbp)=0.74
-.nodeset v(xa.isig)={vdd/2} v(out)={vdd/2} v(xa.xcore.f1)=0.67 v(xa.xcore.f2)=0.67
+* loop-size diodes at 160 nA and 40 nA, against which the core's currents are read from its
+* gate-source voltages, since the drawn core has no device names to probe
+xcal0 cal0 cal0 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+ical0 vdd cal0 dc 160n
+xcal1 cal1 cal1 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+ical1 vdd cal1 dc 40n
+
+* initial guesses at the loop nodes, which each bench sets from a sweep that releases the reset;
+* from a fixed guess newton can settle in a second state with the lossless sink in triode
+.param guess_c1=0.8 guess_c2=0.8 guess_vlo=0.37 guess_n1=0.35 guess_n2=0.35 guess_k1=1.1 guess_k2=1.1
+.param guess_f1=0.65 guess_f2=0.65 guess_sum=0.8 guess_iq=0.8 guess_vbp=0.85 guess_isig=0.9 guess_out=0.9
+.nodeset v(xa.xcore.c1)={guess_c1} v(xa.xcore.c2)={guess_c2} v(xa.xcore.vlo)={guess_vlo}
+.nodeset v(xa.xcore.n1)={guess_n1} v(xa.xcore.n2)={guess_n2} v(xa.xcore.k1)={guess_k1} v(xa.xcore.k2)={guess_k2}
+.nodeset v(xa.xcore.f1)={guess_f1} v(xa.xcore.f2)={guess_f2} v(xa.sum)={guess_sum} v(xa.iq)={guess_iq}
+.nodeset v(xa.vbp)={guess_vbp} v(xa.isig)={guess_isig} v(out)={guess_out}
 
 * controls through 1 kohm, as the controller leaves them after release; sel0 to sel3 pick the q group
 .param sel3=0 sel2=0 sel1=1 sel0=0
@@ -23,10 +33,17 @@ ven en_s 0 {vdd}
 ren en_s en 1k
 vlo lo_s 0 0
 vhi hi_s 0 {vdd}
-rbyp lo_s byp 1k
-rbypb hi_s byp_b 1k
-rrst lo_s rst 1k
-rrstb hi_s rst_b 1k
+* reset and filter bypass held from the start and released at 20 us when hold is 1, as the
+* benches find their operating point
+.param hold=0
+vbyp byp_s 0 pwl(0 {hold*vdd} 20u {hold*vdd} 20.1u 0)
+rbyp byp_s byp 1k
+vbypb bypb_s 0 pwl(0 {(1-hold)*vdd} 20u {(1-hold)*vdd} 20.1u {vdd})
+rbypb bypb_s byp_b 1k
+vrst rst_s 0 pwl(0 {hold*vdd} 20u {hold*vdd} 20.1u 0)
+rrst rst_s rst 1k
+vrstb rstb_s 0 pwl(0 {(1-hold)*vdd} 20u {(1-hold)*vdd} 20.1u {vdd})
+rrstb rstb_s rst_b 1k
 rcl lo_s clamp 1k
 rclb hi_s clamp_b 1k
 vd3 d3_s 0 {sel3*vdd}

@@ -2,14 +2,33 @@ thd: 120 nA p-p at 10 kHz on a 100 nA background
 .option num_threads=1
 .include $ROOT/spice/llano_analog.spice
 .include $ROOT/benches/released.inc
-iph pd 0 dc {iback} sin({iback} 60n 10k)
+.param tone=60n
+iph pd 0 dc {iback} sin({iback} {tone} 10k)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) @m.xa.xcore.xm_in.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_cc1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_x1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_out.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_cc2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_q.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_y2.msky130_fd_pr__nfet_01v8[id]
+alterparam tone = 0
+* operating point reached from the reset state, released as the controller releases it
+alterparam hold = 1
+reset
+tran 1u 300u 0 2u
+foreach net c1 c2 vlo n1 n2 k1 k2 f1 f2
+  let final = v(xa.xcore.$net)[length(v(xa.xcore.$net)) - 1]
+  alterparam guess_$net = $&final
+end
+foreach net sum iq vbp isig
+  let final = v(xa.$net)[length(v(xa.$net)) - 1]
+  alterparam guess_$net = $&final
+end
+let final = v(out)[length(v(out)) - 1]
+alterparam guess_out = $&final
+alterparam hold = 0
+alterparam tone = 60n
+reset
+save v(out) v(xa.sum) v(xa.xcore.vlo) v(xa.xcore.n1) v(xa.xcore.n2) v(xa.xcore.c1) v(xa.xcore.c2) v(xa.iq) v(cal0) v(cal1)
 tran 0.2u 700u 300u 0.2u
 wrdata thd.dat v(out)
-wrdata loop.dat @m.xa.xcore.xm_in.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_cc1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_x1.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_out.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_fa2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_ch2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_cc2.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_q.msky130_fd_pr__nfet_01v8[id] @m.xa.xcore.xm_y2.msky130_fd_pr__nfet_01v8[id]
+wrdata loop.dat v(xa.sum) v(xa.xcore.vlo) v(xa.xcore.n1) v(xa.xcore.n2) v(xa.xcore.c1) v(xa.xcore.c2) v(xa.iq) v(cal0) v(cal1)
 .endc
 .end

@@ -13,12 +13,12 @@ SIZE = {
     "loop": (40, 2, 4),        # xm_in xm_fa1 xm_ch1 xm_cc1 xm_x1 xm_out xm_fa2 xm_ch2 xm_cc2 xm_y2
     "q": (80, 2, 8),           # xm_q
     "cb": (0.42, 8, 1),        # xm_cb
-    "mirror": (2, 4, 4),       # xm_pk1 xm_pc1 xm_pk2 xm_pc2, pfet_01v8_lvt
+    "mirror": (2, 8, 4),       # xm_pk1 xm_pc1 xm_pk2 xm_pc2, pfet_01v8_lvt
     "follower": (13.44, 8, 32),  # xm_pf1 xm_pf2, m=32 units of w=0.42
     "pcb": (1.68, 8, 4),       # xm_pcb, m=4 units of w=0.42
     "sink": (2, 2, 1),         # xm_fb1 xm_fb2
     "dd": (0.84, 16, 1),
-    "da": (0.95, 16, 1),
+    "da": (0.94, 16, 1),
     "lo": (40, 0.5, 4),        # xm_lo, nfet_01v8_lvt
     "reset": (0.42, 0.5, 1),   # xm_r1n xm_r2n xm_r1p xm_r2p
 }

@@ -32,12 +32,48 @@ def emit(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+# translinear devices of the core: gate net, source net and width in loop units; the drawn core
+# has no device names, so their currents are read from these voltages against the bench's
+# calibration diodes of the loop size (cal0 at 160 nA, cal1 at 40 nA)
+LOOP = {
+    "in": ("xa.sum", "xa.xcore.vlo", 1),
+    "fa1": ("xa.xcore.c1", "xa.xcore.n1", 1),
+    "ch1": ("xa.sum", "xa.xcore.n1", 1),
+    "x1": ("xa.xcore.c2", "xa.xcore.n1", 1),
+    "out": ("xa.xcore.c1", "xa.xcore.vlo", 1),
+    "fa2": ("xa.xcore.c2", "xa.xcore.n2", 1),
+    "ch2": ("xa.xcore.c1", "xa.xcore.n2", 1),
+    "q": ("xa.iq", "xa.xcore.vlo", 2),
+    "y2": ("xa.iq", "xa.xcore.n2", 1),
+}
+CALIBRATION = (160e-9, 40e-9)
+
+
+def loop_currents(folder, name="loop.dat"):
+    header, data = read(folder, name)
+    column = {}
+    for index, label in enumerate(header):
+        column[label.removeprefix("v(").removesuffix(")")] = index
+    needed = {net for gate, source, _ in LOOP.values() for net in (gate, source)} | {"cal0", "cal1"}
+    missing = sorted(needed - column.keys())
+    if missing:
+        raise measure.MeasureError(f"{name}: no column for {', '.join(missing)}")
+    volts = {net: data[:, column[net]] for net in needed}
+    slope = (volts["cal0"] - volts["cal1"]) / math.log(CALIBRATION[0] / CALIBRATION[1])
+    if np.any(slope <= 0):
+        raise measure.MeasureError(f"{name}: calibration diodes out of order")
+    return {device: width * CALIBRATION[0] * np.exp((volts[gate] - volts[source] - volts["cal0"]) / slope)
+            for device, (gate, source, width) in LOOP.items()}
+
+
 def min_current(folder, name="loop.dat"):
-    _, data = read(folder, name)
-    currents = np.abs(data[:, 1:])
-    if currents.shape[1] < 2:
-        raise measure.MeasureError(f"{name}: no device currents")
-    return float(currents.min())
+    return float(min(current.min() for current in loop_currents(folder, name).values()))
+
+
+def balance_pct(folder, name="loop.dat"):
+    """Mismatch of the lossless charge current against its sink at the first row, in percent."""
+    currents = loop_currents(folder, name)
+    return 100 * abs(float(currents["ch2"][0] / currents["y2"][0]) - 1)
 
 
 def ac(folder):
@@ -64,6 +100,7 @@ def tune(folder):
         f0[bias] = measure.bandpass(data[:, 0], data[:, 1])["f0"]
         emit(f"f0_{bias}_khz", f0[bias] / 1e3)
     emit("f0_ratio", f0[60] / f0[20])
+    emit("balance_pct", max(balance_pct(folder, f"loop_{bias}.dat") for bias in (20, 60)))
 
 
 def background(folder):
@@ -88,6 +125,7 @@ def noise(folder):
     rms, f0 = measure.input_noise(density[:, 0], density[:, 1], response[:, 0], response[:, 1])
     emit("in_noise_pa", rms * 1e12)
     emit("dr_db", measure.dynamic_range_db(rms, TONE_PP))
+    emit("balance_pct", balance_pct(folder))
 
 
 def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
@@ -123,12 +161,10 @@ def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
 
 def fullscale(folder):
     for setting in ("q2", "q4"):
-        _, quiescent = read(folder, f"loop_{setting}_op.dat")
-        _, run = read(folder, f"loop_{setting}.dat")
-        if quiescent.shape[1] != run.shape[1]:
-            raise measure.MeasureError(f"{setting}: operating point and run list different devices")
-        ratio = np.abs(run[:, 1:]).min(axis=0) / np.abs(quiescent[0, 1:])
-        emit(f"class_a_{setting}_pct", 100 * float(ratio.min()))
+        quiescent = loop_currents(folder, f"loop_{setting}_op.dat")
+        run = loop_currents(folder, f"loop_{setting}.dat")
+        ratio = min(float(run[device].min() / quiescent[device][0]) for device in LOOP)
+        emit(f"class_a_{setting}_pct", 100 * ratio)
 
 
 COMMANDS = {"ac": ac, "core": core, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel, "fullscale": fullscale}

@@ -17,8 +17,8 @@ xm_pf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as
 * (w=16 l=1, gm/id 17.3/V, pole near 4 MHz)
 xm_ch1 h1 iin n1 n1 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm_cc1 k1 vcb h1 h1 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm_pk1 k1 k1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm_pc1 c1 k1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm_pk1 k1 k1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm_pc1 c1 k1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * coupling from the lossless state, i_int z / y1 out of c1 (440 nA)
 xm_x1 c1 c2 n1 n1 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -26,7 +26,7 @@ xm_x1 c1 c2 n1 n1 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80
 * damping, idamp = i_int / q out of c1; strong inversion (gm/id 11.9/V) keeps its noise low
 * the sink is drawn 9% wider than its diode, which sets q = 2.0 at tt against the losses of the loops
 xm_dd idamp idamp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm_da c1 idamp vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=16 ad=0.28 as=0.28 pd=2.48 ps=2.48
+xm_da c1 idamp vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=16 ad=0.27 as=0.27 pd=2.46 ps=2.46
 
 * output, the lossy state y1 (160 nA quiescent) sunk from isig
 xm_out isig c1 vlo vlo sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -39,8 +39,8 @@ xm_pf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as
 * lossless charge i_int y1 / z into c2 (230 nA)
 xm_ch2 h2 c1 n2 n2 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm_cc2 k2 vcb h2 h2 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm_pk2 k2 k2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm_pc2 c2 k2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm_pk2 k2 k2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm_pc2 c2 k2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * quiescent sink i_int i_q / z out of c2, which balances the charge when y1 = i_q; the reference
 * diode runs at twice i_q and twice the width, which halves its noise on the sink

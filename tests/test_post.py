@@ -19,25 +19,73 @@ def response(peak, f0=20e3, q=2.0):
     return np.column_stack([freq, np.abs(peak * (1j * x / q) / (1 - x**2 + 1j * x / q))])
 
 
-def loop_file(folder, name, currents):
-    write(folder, name, ["index"] + [f"i{k}" for k in range(len(currents))], [[0.0] + list(currents)])
+SLOPE = 0.036
+NETS = ["xa.sum", "xa.xcore.vlo", "xa.xcore.n1", "xa.xcore.n2", "xa.xcore.c1", "xa.xcore.c2", "xa.iq", "cal0", "cal1"]
+
+
+def loop_file(folder, name, rows):
+    """Node voltages whose loop devices carry the given currents; each row names the current of
+    the unit devices on the gates sum, c1, c2 and iq, with every source at zero."""
+    table = []
+    for index, (on_sum, on_c1, on_c2, on_iq) in enumerate(rows):
+        gate = [0.5 + SLOPE * math.log(current / 160e-9) for current in (on_sum, on_c1, on_c2, on_iq)]
+        table.append([index, gate[0], 0.0, 0.0, 0.0, gate[1], gate[2], gate[3], 0.5, 0.5 - SLOPE * math.log(4)])
+    write(folder, name, ["index"] + [f"v({net})" for net in NETS], table)
 
 
 @pytest.mark.parametrize("gains", [(4.0e6, 4.4e6, 4.2e6), (4.4e6, 4.0e6, 4.2e6), (4.2e6, 4.2e6, 4.0e6)])
 def test_background_spread_in_any_order(tmp_path, gains, capsys):
     for level, gain in zip((20, 100, 160), gains):
         write(tmp_path, f"bg_{level}.dat", ["frequency", "zt"], response(gain))
-        loop_file(tmp_path, f"loop_{level}.dat", [1.7e-7, 2.0e-7])
+        loop_file(tmp_path, f"loop_{level}.dat", [(3e-7, 1.7e-7, 2e-7, 1.6e-7)])
     post.background(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     expected = 20 * math.log10(max(gains) / min(gains))
     assert float(lines["gain_spread_db"]) == pytest.approx(expected, abs=0.01)
 
 
-@pytest.mark.parametrize("currents", [(3e-7, 1.2e-7, 2e-7), (1.2e-7, 3e-7, 2e-7)])
+@pytest.mark.parametrize("currents", [(3e-7, 1.2e-7, 2e-7, 1.7e-7), (1.2e-7, 3e-7, 2e-7, 1.7e-7)])
 def test_min_current_takes_the_smallest(tmp_path, currents):
-    loop_file(tmp_path, "loop.dat", currents)
-    assert post.min_current(tmp_path) == pytest.approx(1.2e-7)
+    loop_file(tmp_path, "loop.dat", [currents])
+    assert post.min_current(tmp_path) == pytest.approx(1.2e-7, rel=1e-6)
+
+
+def test_loop_currents_from_gate_voltages(tmp_path):
+    loop_file(tmp_path, "loop.dat", [(3e-7, 1.2e-7, 2e-7, 1.7e-7)])
+    currents = post.loop_currents(tmp_path)
+    assert currents["ch1"][0] == pytest.approx(3e-7, rel=1e-6)
+    assert currents["ch2"][0] == pytest.approx(1.2e-7, rel=1e-6)
+    assert currents["x1"][0] == pytest.approx(2e-7, rel=1e-6)
+    assert currents["q"][0] == pytest.approx(3.4e-7, rel=1e-6)
+    assert post.balance_pct(tmp_path) == pytest.approx(100 * (1 - 1.2 / 1.7), rel=1e-6)
+
+
+def test_loop_currents_need_every_net(tmp_path):
+    write(tmp_path, "loop.dat", ["index", "v(xa.sum)", "v(cal0)", "v(cal1)"], [[0, 0.5, 0.5, 0.45]])
+    with pytest.raises(measure.MeasureError):
+        post.loop_currents(tmp_path)
+
+
+def test_loop_currents_refuse_swapped_calibration(tmp_path):
+    loop_file(tmp_path, "loop.dat", [(3e-7, 1.2e-7, 2e-7, 1.7e-7)])
+    text = (tmp_path / "loop.dat").read_text().splitlines()
+    header = text[0].split()
+    header[-2], header[-1] = header[-1], header[-2]
+    (tmp_path / "loop.dat").write_text(" ".join(header) + "\n" + "\n".join(text[1:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.loop_currents(tmp_path)
+
+
+@pytest.mark.parametrize("low", [(1.6e-7, 0.4e-7), (0.4e-7, 1.6e-7)])
+def test_class_a_takes_the_deepest_dip(tmp_path, capsys, low):
+    quiescent = (3e-7, 1.6e-7, 1.6e-7, 1.6e-7)
+    for setting in ("q2", "q4"):
+        loop_file(tmp_path, f"loop_{setting}_op.dat", [quiescent])
+        loop_file(tmp_path, f"loop_{setting}.dat", [quiescent, (3e-7, low[0], low[1], 1.6e-7)])
+    post.fullscale(tmp_path)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["class_a_q2_pct"]) == pytest.approx(25.0, rel=1e-3)
+    assert float(lines["class_a_q4_pct"]) == pytest.approx(25.0, rel=1e-3)
 
 
 def test_missing_file_fails(tmp_path):
