@@ -8,7 +8,10 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing ctrl layout channel test clean
+.PHONY: all venv tables sizing ctrl layout channel mismatch crossings plots test clean
+
+CORNER ?= tt
+JOBS ?= 4
 
 all: tables ctrl layout
 
@@ -46,6 +49,20 @@ $(BUILD)/layout/lbp_core.gds: layout/lbp_core.py | $(VENV)/done
 
 channel: all
 	signoff sim signoff/llano_shaper.toml channel --corner tt --samples 0
+
+# one bench at one corner, for example make bench-thd CORNER=ss_cold
+bench-%: all
+	signoff sim $(if $(filter core,$*),signoff/lbp_core.toml,signoff/llano_shaper.toml) $* --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# the f0 and Q rows over the mismatch samples
+mismatch: all
+	signoff sim signoff/llano_shaper.toml ac --corner tt --samples 30 -j $(JOBS)
+
+crossings: all
+	$(PYTHON) -m llano.crossings --jobs $(JOBS)
+
+plots: all
+	$(PYTHON) doc/plots.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -24,7 +24,7 @@ alterparam guess_out = $&final
 alterparam hold = 0
 reset
 op
-wrdata loop.dat v(xa.sum) v(xa.xcore.vlo) v(xa.xcore.n1) v(xa.xcore.n2) v(xa.xcore.c1) v(xa.xcore.c2) v(xa.iq) v(cal0) v(cal1)
+wrdata loop.dat v(xa.sum) v(xa.xcore.vlo) v(xa.xcore.n1) v(xa.xcore.n2) v(xa.xcore.c1) v(xa.xcore.c2) v(xa.iq) v(cal0) v(cal1) v(xa.xcore.k1) v(xa.xcore.h1) v(xa.xcore.k2) v(xa.xcore.h2)
 ac dec 40 200 1meg
 let zt = mag(v(out))
 wrdata ac.dat zt

@@ -3,7 +3,10 @@ fullscale: full-scale tone at f0 on the lowest background that allows it, at Q =
 .include $ROOT/spice/llano_analog.spice
 .include $ROOT/benches/released.inc
 .param tone=60n
-iph pd 0 dc {iback} sin({iback} {tone} 20k)
+
+* full scale shrinks with i_b below 40 nA
+.param scale={min(1, ibias/40n)}
+iph pd 0 dc {iback*scale} sin({iback*scale} {tone*scale} 20k)
 
 .control
 set wr_singlescale
@@ -36,8 +39,7 @@ tran 0.2u 400u 200u 0.2u
 wrdata loop_q2.dat v(xa.sum) v(xa.xcore.vlo) v(xa.xcore.n1) v(xa.xcore.n2) v(xa.xcore.c1) v(xa.xcore.c2) v(xa.iq) v(cal0) v(cal1)
 
 * q = 4: 60 nA p-p on 30 nA
-alterparam sel1 = 0
-alterparam sel0 = 1
+alterparam qsel = 3
 alterparam iback = 30n
 alterparam tone = 0
 * operating point reached from the reset state, released as the controller releases it

@@ -27,8 +27,8 @@ ical1 vdd cal1 dc 40n
 .nodeset v(xa.xcore.f1)={guess_f1} v(xa.xcore.f2)={guess_f2} v(xa.sum)={guess_sum} v(xa.iq)={guess_iq}
 .nodeset v(xa.vbp)={guess_vbp} v(xa.isig)={guess_isig} v(out)={guess_out}
 
-* controls through 1 kohm, as the controller leaves them after release; sel0 to sel3 pick the q group
-.param sel3=0 sel2=0 sel1=1 sel0=0
+* controls through 1 kohm, as the controller leaves them after release; qsel picks the damping group
+.param qsel=2 sel3={qsel==0} sel2={qsel==1} sel1={qsel==2} sel0={qsel==3}
 ven en_s 0 {vdd}
 ren en_s en 1k
 vlo lo_s 0 0

@@ -49,16 +49,19 @@ LOOP = {
 CALIBRATION = (160e-9, 40e-9)
 
 
-def loop_currents(folder, name="loop.dat"):
+def voltages(folder, name, nets):
+    """Columns of a data file by net name, v(net) or net."""
     header, data = read(folder, name)
-    column = {}
-    for index, label in enumerate(header):
-        column[label.removeprefix("v(").removesuffix(")")] = index
-    needed = {net for gate, source, _ in LOOP.values() for net in (gate, source)} | {"cal0", "cal1"}
-    missing = sorted(needed - column.keys())
+    column = {label.removeprefix("v(").removesuffix(")"): index for index, label in enumerate(header)}
+    missing = sorted(set(nets) - column.keys())
     if missing:
         raise measure.MeasureError(f"{name}: no column for {', '.join(missing)}")
-    volts = {net: data[:, column[net]] for net in needed}
+    return {net: data[:, column[net]] for net in nets}
+
+
+def loop_currents(folder, name="loop.dat"):
+    needed = {net for gate, source, _ in LOOP.values() for net in (gate, source)} | {"cal0", "cal1"}
+    volts = voltages(folder, name, needed)
     slope = (volts["cal0"] - volts["cal1"]) / math.log(CALIBRATION[0] / CALIBRATION[1])
     if np.any(slope <= 0):
         raise measure.MeasureError(f"{name}: calibration diodes out of order")
@@ -74,6 +77,12 @@ def balance_pct(folder, name="loop.dat"):
     """Mismatch of the lossless charge current against its sink at the first row, in percent."""
     currents = loop_currents(folder, name)
     return 100 * abs(float(currents["ch2"][0] / currents["y2"][0]) - 1)
+
+
+def cascode_headroom(folder, name="loop.dat"):
+    """Smaller drain-source voltage of the two charge cascodes at the first row."""
+    volts = voltages(folder, name, ["xa.xcore.k1", "xa.xcore.h1", "xa.xcore.k2", "xa.xcore.h2"])
+    return min(float(volts[f"xa.xcore.k{k}"][0] - volts[f"xa.xcore.h{k}"][0]) for k in (1, 2))
 
 
 def ac(folder):

@@ -60,6 +60,14 @@ def test_loop_currents_from_gate_voltages(tmp_path):
     assert post.balance_pct(tmp_path) == pytest.approx(100 * (1 - 1.2 / 1.7), rel=1e-6)
 
 
+@pytest.mark.parametrize("drains", [(0.30, 0.12), (0.12, 0.30)])
+def test_cascode_headroom_takes_the_smaller(tmp_path, drains):
+    nets = ["xa.xcore.k1", "xa.xcore.h1", "xa.xcore.k2", "xa.xcore.h2"]
+    write(tmp_path, "loop.dat", ["index"] + [f"v({net})" for net in nets],
+          [[0, 1.0, 1.0 - drains[0], 1.1, 1.1 - drains[1]]])
+    assert post.cascode_headroom(tmp_path) == pytest.approx(0.12)
+
+
 def test_loop_currents_need_every_net(tmp_path):
     write(tmp_path, "loop.dat", ["index", "v(xa.sum)", "v(cal0)", "v(cal1)"], [[0, 0.5, 0.5, 0.45]])
     with pytest.raises(measure.MeasureError):
