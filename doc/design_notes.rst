@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause
+Each entry is a failure met while the channel was designed, with its cause
 and the fix that was kept. Figures are from schematic simulations at tt unless
-another corner is named.
+another corner is named or the core is said to be extracted.
 
 Bandpass core
 -------------
@@ -54,6 +54,82 @@ Larger loop devices oscillated
    4.5 pF on each follower source node. The follower loop rang and the
    transient showed a 200 nA limit cycle. The loop devices stay at w = 40,
    l = 2 um.
+
+Charge cascodes without headroom at ss_cold
+   At ss_cold with I_B = 60 nA and 160 nA of background the charge cascodes
+   xm_cc1 and xm_cc2 kept 83 mV and 92 mV of drain-source voltage, below
+   4 kT/q, because the pmos charge mirror's diode (w = 16, l = 1) dropped
+   1.03 V from the 1.7 V supply. The charge mirrors are now pfet_01v8_lvt,
+   which lifts the diode node by about 0.3 V. With the final mirrors (w = 2,
+   l = 8, below) the cascodes keep 167 mV at the same condition on the
+   extracted core, and the charge devices' own drain-source voltage stays
+   near 175 mV.
+
+Q spread from the charge mirrors
+   The first low-threshold mirrors (w = 2, l = 4, 8 um2 each) spread Q over
+   1.69 to 2.40 in 30 mismatch samples, against 1.83 to 2.11 with their
+   mismatch taken out (mult = 100 on the four devices). Their current
+   mismatch moves the balance of each integrator. At l = 8 (16 um2, deeper
+   in strong inversion) Q spreads over 1.74 to 2.21 on the schematic and
+   1.84 to 2.24 on the extracted core. The mirror pole stays near 2 MHz,
+   100 times f0.
+
+Mismatch of the groups drawn with m
+   The kit scales mismatch by 1/sqrt(l w mult), and mult stays 1 under m = N,
+   so every copy in the bias bank and the core's follower sources was
+   simulated with the mismatch of one unit. Every matched group now carries
+   mult beside m. Over 30 samples f0 spread over 16.2 to 23.5 kHz and Q over
+   1.74 to 2.34 before, with the schematic core and the first-cut mirrors.
+   After, with the extracted core, f0 spreads over 17.4 to 22.0 kHz and Q over
+   1.84 to 2.24.
+
+Noise with the core drawn
+   The first cut left 3% of margin on the noise row (144.9 pA). The largest
+   contributors were the loop devices (xm_in 14%, xm_out 10%, xm_ch1 9%, mostly
+   shot noise that only a larger I_int lowers), the pmos charge mirrors (12%)
+   and the c0 pre-bias pair of the input mirror (7.5%). The attempts, each at
+   tt on the schematic unless noted:
+
+   - Pre-bias pair at l = 20 instead of 15: 143.4 pA. The l = 20 nfet bin
+     left a singular drain node in the ss_cold operating point, so this was
+     taken back.
+   - Charge mirrors as pfet_01v8_lvt w = 4, l = 4 (strong inversion, lower
+     gm): 136.3 pA, with Q raised by 3.7% through the mirror pole.
+   - Charge mirrors at w = 2, l = 4: 136.5 pA, 139.3 pA on the extracted
+     core.
+   - Charge mirrors at w = 2, l = 8, kept for matching (above): 140.1 pA on
+     the schematic before Q was trimmed back to 2.0, 138.2 pA on the extracted
+     core after.
+
+   The 135 pA aimed at for the extracted core is not reached; the row
+   (150 pA) holds with 7.9% of margin. The next step is the plan's own, I_int
+   and C raised together towards 75 pF.
+
+Second stable state of the lossless section
+   A mismatch sample of the ac bench converged to a state with c2 at 0.26 V,
+   n2 at 0.16 V, the follower xm_fa2 off, its sink xm_fb2 fully on and the
+   lossless sink xm_y2 in triode carrying microamperes that the charge mirror
+   supplies. A 100 nA input pulse applied in that state decays back to it,
+   so the state is stable. The reset sequence precharges c1 and c2 to the
+   quiescent level, and from there the release reached the intended state in
+   every run that was checked: the three sign-off corners, the 30 mismatch
+   samples of the ac bench, and the crossing whose operating point fell into
+   the second state (ff, 1.7 V, 70 C). Newton from fixed initial guesses does not: it reached the
+   second state in 10 of 30 mismatch samples. The benches now find their
+   operating point the way the controller releases the channel. A transient
+   holds rst and byp for 20 us and settles for 280 us, and its final node
+   voltages become the initial guesses of the operating point. The state
+   itself stays in the design; the circuit has no path that pulls it back
+   once it is entered, so a disturbance that drives c2 down to n2 holds the
+   filter until the next enable. See the review table.
+
+Device currents on the drawn core
+   The benches read the core's translinear currents with @m probes, which
+   name devices of the schematic. The extracted core names its fingers X0,
+   X1 and so on, so every probe failed and the runs were void. The benches
+   now write the core's net voltages and the post-processing takes each
+   current from its device's gate-source voltage against two bench diodes of
+   the loop size at 160 nA and 40 nA, which give n U_T at the corner.
 
 Bias bank
 ---------
@@ -111,6 +187,26 @@ Output stage polarity
    The second stage was first taken from the wrong side of the mirror load,
    which made isig the non-inverting input. The input gates were swapped.
 
+Layout
+------
+
+Contact widths
+   The first drawn contacts came out 0.165 um or 0.175 um wide (licon and mcon
+   rules in both decks). Their centres were off the 5 nm grid and each edge
+   was snapped on its own. The script now snaps the centre and places the
+   edges about it.
+
+Trunk ends
+   The met3 trunks stopped 0.4 um past the centre via of a three-via column
+   at 0.6 um pitch, leaving the outer vias uncovered (via3 and met3 rules).
+   Each trunk now runs past the outer vias.
+
+Extracted capacitance of the integrators
+   Magic finds about 1.65 pF more from each integrating capacitor to vlo than
+   the schematic, mostly from the met4 straps over the shared met3 bottom
+   plate. The extracted core runs 2.6% below the schematic in f0 (19.7 kHz
+   against 20.2 kHz in the core bench at tt), well inside the row.
+
 Controller
 ----------
 
@@ -142,8 +238,9 @@ Operating point at ss_cold
    100 Newton iterations, and gmin and source stepping settled on a latched
    state with microamperes in the lossless charge mirror. ngspice then fell back
    to a transient operating point, after which the small-signal analysis gave
-   wrong results. The analog benches give more iterations and initial guesses
-   at the loop nodes, and the operating point converges at all three corners.
+   wrong results. The analog benches give more iterations, and their initial
+   guesses now come from a release transient (see "Second stable state of the
+   lossless section").
 
 Release at the slow and fast corners
    In the channel bench the transistor-level controller released the output at

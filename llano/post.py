@@ -92,6 +92,8 @@ def ac(folder):
     emit("q", result["q"])
     emit("zt_peak_mohm", result["peak"] / 1e6)
     emit("min_current_na", min_current(folder) * 1e9)
+    emit("balance_pct", balance_pct(folder))
+    emit("cascode_vds_mv", cascode_headroom(folder) * 1e3)
 
 
 def core(folder):
