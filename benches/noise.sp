@@ -31,5 +31,10 @@ wrdata ac.dat zt
 noise v(out) iph dec 40 500 200k
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* contributions of each device over the band
+noise v(out) iph dec 20 1k 100k 1
+setplot noise4
+print all > contributions.txt
 .endc
 .end

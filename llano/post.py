@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -130,6 +131,25 @@ def thd(folder, f=10e3):
     emit("min_current_na", min_current(folder) * 1e9)
 
 
+BLOCKS = {"xcore": "core", "xrgc": "input", "xbank": "bank", "xtia": "output"}
+CONTRIBUTION = re.compile(r"onoise_total(?:\.m\.|_[rd]\.)xa\.(x\w+)\.\S*?(?:\.m\w+|\.r\w+|\.d\w+)\s*=\s*(\S+)$")
+
+
+def contributions(folder, name="contributions.txt"):
+    """Integrated output noise of each block, in volts rms, from the devices' totals."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    power = {block: 0.0 for block in BLOCKS.values()}
+    for line in path.read_text().splitlines():
+        match = CONTRIBUTION.match(line.strip())
+        if match and match[1] in BLOCKS:
+            power[BLOCKS[match[1]]] += float(match[2]) ** 2
+    if not any(power.values()):
+        raise measure.MeasureError(f"{name}: no device contributions")
+    return {block: math.sqrt(value) for block, value in power.items()}
+
+
 def noise(folder):
     _, density = read(folder, "noise.dat", 2)
     _, response = read(folder, "ac.dat", 2)
@@ -137,6 +157,8 @@ def noise(folder):
     emit("in_noise_pa", rms * 1e12)
     emit("dr_db", measure.dynamic_range_db(rms, TONE_PP))
     emit("balance_pct", balance_pct(folder))
+    for block, volts in contributions(folder).items():
+        emit(f"noise_{block}_pa", volts / f0["peak"] * 1e12)
 
 
 def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):

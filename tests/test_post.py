@@ -140,3 +140,30 @@ def test_core_centre_frequency_and_q(tmp_path, capsys):
 def test_core_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         post.core(tmp_path)
+
+
+def test_noise_contributions_by_block(tmp_path):
+    lines = [
+        "onoise_total = 5.0e-04",
+        "onoise_total.m.xa.xcore.x12.msky130_fd_pr__nfet_01v8 = 3.0e-04",
+        "onoise_total.m.xa.xcore.x12.msky130_fd_pr__nfet_01v8.1overf = 2.0e-04",
+        "onoise_total.m.xa.xcore.xm_ch1.msky130_fd_pr__nfet_01v8 = 4.0e-04",
+        "onoise_total_r.xa.xtia.xnet.xrf1.rbody = 1.0e-04",
+        "onoise_total_r.xa.xtia.xnet.xrf1.rbody_thermal = 1.0e-04",
+        "onoise_total.m.xa.xrgc.xcopy.msky130_fd_pr__pfet_01v8 = 2.0e-04",
+        "onoise_total_d.xpd.dsky130_fd_pr__photodiode = 9.0e-04",
+    ]
+    (tmp_path / "contributions.txt").write_text("\n".join(lines) + "\n")
+    blocks = post.contributions(tmp_path)
+    assert blocks["core"] == pytest.approx(5.0e-4)
+    assert blocks["output"] == pytest.approx(1.0e-4)
+    assert blocks["input"] == pytest.approx(2.0e-4)
+    assert blocks["bank"] == 0.0
+
+
+def test_noise_contributions_missing_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.contributions(tmp_path)
+    (tmp_path / "contributions.txt").write_text("onoise_total = 5.0e-04\n")
+    with pytest.raises(measure.MeasureError):
+        post.contributions(tmp_path)
