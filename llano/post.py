@@ -132,7 +132,7 @@ def thd(folder, f=10e3):
 
 
 BLOCKS = {"xcore": "core", "xrgc": "input", "xbank": "bank", "xtia": "output"}
-CONTRIBUTION = re.compile(r"onoise_total(?:\.m\.|_[rd]\.)xa\.(x\w+)\.\S*?(?:\.m\w+|\.r\w+|\.d\w+)\s*=\s*(\S+)$")
+CONTRIBUTION = re.compile(r"onoise_total(?:\.m\.|_[rd]\.)xa\.(x\w+)\.\S*?(?:\.m\w+|\.[rd][a-z0-9]+)\s*=\s*(\S+)$")
 
 
 def contributions(folder, name="contributions.txt"):
