@@ -4,8 +4,10 @@ Design review
 The plan was reviewed twice before the circuits were built, by reading the
 specification and the plan and working each case through by hand. The first
 round found R1 to R10 and the plan was fixed before design started. The second
-round found S1 to S3, which were built into the first cut. Every fix is in the
-circuits and benches listed in the last column.
+round found S1 to S3, which were built into the first cut. A review of the
+first cut, which read its netlists and benches and ran them at one corner
+each, found R11 to R18. R19 was found in the mismatch run once the core was
+drawn. Every fix is in the circuits and benches listed in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +69,8 @@ circuits and benches listed in the last column.
      - minor
      - The groups always conduct and are steered to their output or to vss,
        so an off group adds only the leakage of one steering switch.
-     - Crossing run, not built yet.
+     - make crossings (doc/crossings.rst), Q at each qsel at I_B = 20 nA and
+       60 nA.
    * - R9
      - A booster sized at I_B = 40 nA left 57 degrees at I_B = 20 nA,
        160 nA background and 0 C.
