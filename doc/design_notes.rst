@@ -157,6 +157,20 @@ Distortion from the input mirror's bandwidth
    current, c0 = 3 I_B, now runs through the mirror with the photocurrent, so
    the mirror's bandwidth hardly moves. THD is -36.3 dBc.
 
+Tuning ratio under the output pole
+   f0(60 nA)/f0(20 nA) was 2.79 in the first cut and 2.83 with the drawn core,
+   against 2.7 at least, because the 60 kHz pole across R_f pulls the peak at
+   I_B = 60 nA (29 kHz) down. Raising the pole trades the ratio against
+   noise (tt, extracted core):
+
+   - 60 kHz (1.06 pF): ratio 2.832, noise 138.2 pA.
+   - 75 kHz (0.84 pF, w = l = 20.5 um): ratio 2.849 (2.830 at ss_cold),
+     noise 139.6 pA.
+   - 97 kHz (0.65 pF, w = l = 18 um): ratio 2.863, noise 141.1 pA.
+
+   The 75 kHz pole is kept. It reaches the 2.84 aimed at for tt and costs
+   0.1 dB of dynamic range.
+
 Booster gain too high
    With a booster and load of l = 0.5 um the booster gain was about 70, and
    the regulated-cascode loop had 34 degrees of margin at 160 nA background,

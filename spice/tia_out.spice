@@ -31,7 +31,7 @@ xcc cz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ 2.9 pF, gbw 1.0 MHz
 
 .subckt tia_out_net vdd vss isig out vmid clamp clamp_b
 
-* feedback, 2.5 MOhm and 60 kHz
+* feedback, 2.5 MOhm and 75 kHz
 xrf1 isig f1 vss sky130_fd_pr__res_high_po w=0.35 l=313
 xrf2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=313
 xrf3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=313
@@ -40,7 +40,7 @@ xrf5 f4 f5 vss sky130_fd_pr__res_high_po w=0.35 l=313
 xrf6 f5 f6 vss sky130_fd_pr__res_high_po w=0.35 l=313
 xrf7 f6 f7 vss sky130_fd_pr__res_high_po w=0.35 l=313
 xrf8 f7 out vss sky130_fd_pr__res_high_po w=0.35 l=313
-xcf isig out sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcf isig out sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 
 * vmid divider
 xrm1 vdd m1 vss sky130_fd_pr__res_high_po w=0.35 l=300
