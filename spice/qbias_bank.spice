@@ -110,12 +110,26 @@ xm_o0n ioff dsel0 og0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xm_o0p ioff dsel_b0 og0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_o0z og0 dsel_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias_ok: i_b against a 10 nA keeper from a 1 Mohm reference branch
-xm_kr vkr vkr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr_kr vkr vkre vss sky130_fd_pr__res_high_po w=0.35 l=1080
-xm_kre vkre bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_kp ok_n vkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_kn ok_n nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias_ok: the i_b copy xm_kn against a keeper of i_ref/27
+* i_ref comes from 5 Mohm across an nmos diode, which leaves more of the supply on the resistor than a
+* pmos diode would, and keeps the threshold between 8 and 13 nA over the corners
+xm_krs vkt bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr_k1 vkt vk1 vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm a segment, 275 nA in all at tt
+xr_k2 vk1 vk2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xr_k3 vk2 vk3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xr_k4 vk3 vk4 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xr_k5 vk4 vkr vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xm_kr vkr vkr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 27 units at 10 nA
+xm_krz vkr bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* keeper, one unit of the reference turned round by a pmos pair of one unit each
+xm_kc vkp vkr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_kd vkp vkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_kp ok_n vkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_kn ok_n nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xm_ib, so it carries i_b
+
+* ok_n is held high in power-down, where nb is grounded and the keeper is off
+xm_okz ok_n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_okn bias_ok ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_okp bias_ok ok_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
