@@ -4,7 +4,7 @@ clamp: output level while clamped and the step at release, with 5 mV of op-amp o
 
 vdd vdd 0 {vdd}
 iitia itia 0 {10*40n}
-xdut vdd 0 isig out itia clamp clamp_b tia_out
+xdut vdd 0 isig out itia clamp clamp_b vdd tia_out
 cisig isig 0 50f
 cload out 0 5p
 

@@ -8,8 +8,8 @@ vclamp clamp 0 {clamped*vdd}
 vclampb clamp_b 0 {(1-clamped)*vdd}
 
 * tia_out split at the inverting input
-xamp vdd 0 inn vmid out itia tia_out_amp
-xnet vdd 0 fb out vmid clamp clamp_b tia_out_net
+xamp vdd 0 inn vmid out itia clamp clamp_b tia_out_amp
+xnet vdd 0 fb out vmid clamp clamp_b itia vdd tia_out_net
 vinject inn fb dc 0 ac 0
 iinject 0 fb dc 0 ac 0
 
@@ -20,7 +20,7 @@ cisig fb 0 50f
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 
 * whole cell alongside, for its level and transimpedance
-xdut vdd 0 isig outdut itiadut clamp clamp_b tia_out
+xdut vdd 0 isig outdut itiadut clamp clamp_b vdd tia_out
 iitiadut itiadut 0 {10*ib}
 iisig 0 isig dc 0 ac 1
 cisigdut isig 0 50f

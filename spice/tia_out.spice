@@ -1,7 +1,7 @@
 * tia_out is built from the two halves below so that tia_loop can break the
 * loop at the inverting input. Both halves and their wiring must stay in step.
 
-.subckt tia_out_amp vdd vss inn inp out itia
+.subckt tia_out_amp vdd vss inn inp out itia clamp clamp_b
 
 * bias from itia
 xmpb itia itia vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit, 0.4 uA at gm/id 15, vsg 1.06 V
@@ -22,6 +22,13 @@ cwell tail vss 60f $ p-well to deep n-well, estimate
 xmout out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=14 mult=14 $ 5.6 uA, gm 84 uS, pole 2.2 MHz on 5 pF
 xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=2 ad=0.447 as=0.447 pd=3.66 ps=3.66 m=14 mult=14
 
+* output gate tied to its replica while clamped
+* xmpb is the output device's unit at the same density, so with d2 on itia the output stage comes up
+* with its sink as the bias ramps; left to the loop, d2 had to slew across cc first and the sink pulled
+* the clamped output 100 to 300 mV low at enable
+xmtn d2 clamp itia vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp d2 clamp_b itia vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * miller compensation
 xrz d2 cz vss sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kOhm, zero in the left half-plane from I_B = 20 nA up
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ 2.9 pF, gbw 1.0 MHz
@@ -29,7 +36,7 @@ xcc cz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ 2.9 pF, gbw 1.0 MHz
 .ends tia_out_amp
 
 
-.subckt tia_out_net vdd vss isig out vmid clamp clamp_b
+.subckt tia_out_net vdd vss isig out vmid clamp clamp_b itia bias_en
 
 * feedback, 2.5 MOhm and 60 kHz
 xrf1 isig f1 vss sky130_fd_pr__res_high_po w=0.35 l=313
@@ -49,17 +56,28 @@ xrm3 m2 vmid vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrm4 vmid m4 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrm5 m4 m5 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrm6 m5 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
-xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 20 pF
+* the 20 pF is split between the rails so that vmid follows vdd/2 through a supply ramp
+xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
+xcmu vdd vmid sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
 
 * clamp divider
 * Kept apart from the vmid divider, so the op-amp offset pulls on this tap
 * while clamped and never on its own reference.
 xrc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=300
-xrc2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=300
-xrc3 c2 ctap vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrc2 c1 dpark vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrc3 dpark ctap vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrc4 ctap c4 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrc5 c4 c5 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrc6 c5 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+* 25 pF holds the tap while cc discharges at enable; the lower 10 pF plus the 5 pF load, which hangs
+* on the tap through the clamp gate, matches the upper 15 pF so that a supply ramp leaves the tap at vdd/2
+xct ctap vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
+xctu vdd ctap sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=12
+
+* park in power-down
+* itia, and d2 through the clamp tie, rest at two thirds of the supply: xmout then leaks below 50 nA
+* at ff_hot, and d2 has only 0.2 to 0.3 V to fall once the bias comes
+xmpk itia bias_en dpark vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * clamp gates
 * Both devices of the R_f short are barely on at mid-supply at 1.7 V and ss,
@@ -72,7 +90,7 @@ xmcp out clamp_b ctap vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 .ends tia_out_net
 
 
-.subckt tia_out vdd vss isig out itia clamp clamp_b
-xamp vdd vss isig vmid out itia tia_out_amp
-xnet vdd vss isig out vmid clamp clamp_b tia_out_net
+.subckt tia_out vdd vss isig out itia clamp clamp_b bias_en
+xamp vdd vss isig vmid out itia clamp clamp_b tia_out_amp
+xnet vdd vss isig out vmid clamp clamp_b itia bias_en tia_out_net
 .ends tia_out
