@@ -113,6 +113,84 @@ def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
     emit("zt_release_mohm", early_tone["amplitudes"][0] / (tone_pp / 2) / 1e6)
 
 
+STARTUP_COLUMNS = ("time", "v(vdd)", "v(out)", "v(en)", "v(clamp)", "v(bias_ok)", "v(xa.xcore.c1)", "v(xa.iq)",
+                   "v(xa.xcore.c2)", "v(xa.xcore.n2)", "v(xa.xcore.vlo)", "v(cal)")
+
+
+def startup_run(folder, bias):
+    header, data = read(folder, f"startup_{bias}.dat", len(STARTUP_COLUMNS))
+    if tuple(header) != STARTUP_COLUMNS:
+        raise measure.MeasureError(f"startup_{bias}.dat: unexpected columns {header}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise measure.MeasureError(f"startup_{bias}.dat: garbled time or values")
+    run = {name: data[:, k] for k, name in enumerate(STARTUP_COLUMNS)}
+    half = run["v(vdd)"] / 2
+    enabled = np.nonzero(run["v(en)"] > half)[0]
+    if enabled.size == 0:
+        raise measure.MeasureError(f"startup_{bias}.dat: en never rose")
+    start = enabled[0]
+    clamped = run["v(clamp)"][start:] > half[start:]
+    if clamped.all() or not clamped[0]:
+        raise measure.MeasureError(f"startup_{bias}.dat: no release after enable")
+    run["enable"] = run["time"][start]
+    run["release"] = run["time"][start + int(np.argmin(clamped))]
+    return run
+
+
+def enable_error(run):
+    time = run["time"]
+    window = (time >= run["enable"]) & (time < run["release"])
+    return float(np.max(np.abs(run["v(out)"][window] - run["v(vdd)"][window] / 2)))
+
+
+def low_time(run, name="v(bias_ok)"):
+    """Time the signal spends below half the supply after it first rises; from enable if it never does."""
+    time = run["time"]
+    low = run[name] < run["v(vdd)"] / 2
+    after = time >= run["enable"]
+    risen = np.nonzero(after & ~low)[0]
+    first = risen[0] if risen.size else np.nonzero(after)[0][0]
+    steps = np.diff(time[first:])
+    return float(np.sum(steps * low[first:-1]))
+
+
+def steady_state(run, iq, c2, settle=25e-6, step=600e-6, calibration=1.05):
+    """Lossy state over I_q and lossless charge balance after release, from node voltages.
+
+    n U_T is the gate-source step of the bench device when its current rises by 5%. y1 / I_q is
+    exp((v(c1) - v(iq)) / n U_T), since xm_out and xm_q run at one density when y1 = I_q. The charge
+    balance is C2 dv(c2)/dt over y2, with y2 = I_q exp((v(vlo) - v(n2)) / n U_T) from xm_y2 against xm_q.
+    """
+    time = run["time"]
+    window = time >= run["release"] + settle
+    before = window & (time < step - 2e-6)
+    after = time > step + 2e-6
+    if before.sum() < 5 or after.sum() < 5:
+        raise measure.MeasureError("startup: too few points after release for the calibration")
+    nut = (np.mean(run["v(cal)"][after]) - np.mean(run["v(cal)"][before])) / math.log(calibration)
+    if not nut > 0:
+        raise measure.MeasureError("startup: calibration step did not raise the gate voltage")
+    y1_ratio = math.exp(np.mean(run["v(xa.xcore.c1)"][window] - run["v(xa.iq)"][window]) / nut)
+    y2 = iq * math.exp(np.mean(run["v(xa.xcore.vlo)"][window] - run["v(xa.xcore.n2)"][window]) / nut)
+    slope = np.polyfit(time[window], run["v(xa.xcore.c2)"][window], 1)[0]
+    return {"nut": nut, "y1_ratio": y1_ratio, "y2": y2, "slope": slope, "balance": c2 * slope / y2}
+
+
+def startup(folder, bias=40e-9, c2=61.8e-12):
+    runs = {level: startup_run(folder, level) for level in (40, 20)}
+    for level, run in runs.items():
+        emit(f"enable_error_{level}na_mv", enable_error(run) * 1e3)
+    emit("enable_error_mv", max(enable_error(run) for run in runs.values()) * 1e3)
+    emit("ok_low_us_20na", low_time(runs[20]) * 1e6)
+
+    state = steady_state(runs[40], 4 * bias, c2)
+    emit("nut_mv", state["nut"] * 1e3)
+    emit("y2_na", state["y2"] * 1e9)
+    emit("c2_slope_mv_per_ms", state["slope"])
+    emit("y1_error_pct", 100 * abs(state["y1_ratio"] - 1))
+    emit("balance_pct", 100 * abs(state["balance"]))
+
+
 def fullscale(folder):
     for setting in ("q2", "q4"):
         _, quiescent = read(folder, f"loop_{setting}_op.dat")
@@ -123,7 +201,8 @@ def fullscale(folder):
         emit(f"class_a_{setting}_pct", 100 * float(ratio.min()))
 
 
-COMMANDS = {"ac": ac, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel, "fullscale": fullscale}
+COMMANDS = {"ac": ac, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel, "fullscale": fullscale,
+            "startup": startup}
 
 
 def main(argv):
