@@ -27,6 +27,7 @@ set num_threads=1
 dc ib 0 40n 0.05n
 let half = v(vdd)[0] / 2
 meas dc rise when v(bias_ok)=$&half rise=1
+* with no I_B every mirror is off, so the supply current is the detector's own
 let detector_na = -i(vdd)[0] * 1e9
 let threshold_na = rise * 1e9
 echo "detector_na = $&detector_na"

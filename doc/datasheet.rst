@@ -87,8 +87,9 @@ Start-up sequence
 -----------------
 
 While en or bias_ok is low the controller holds rst, clamp and byp high and
-selects the Q = 0.5 damping. bias_ok rises once more than about 7 nA of I_B
-flows. After a two-flop synchroniser the counter runs from 0.
+selects the Q = 0.5 damping. bias_ok rises once I_B exceeds 10.0 nA at tt,
+8.1 nA at ss_cold and 12.7 nA at ff_hot (bias_ok bench), and it is held low
+while en is low. After a two-flop synchroniser the counter runs from 0.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +126,13 @@ flows. After a two-flop synchroniser the counter runs from 0.
      - low, ready high
 
 A qsel change while running restarts the sequence at clock 256.
+
+The startup bench ramps the supply from zero over 10 us with en low, raises en
+at 20 us and drives the sequence above from the bench, with no initial
+conditions. Between enable and release the clamped output stays within
+14.2 mV of half the supply at tt, 26.3 mV at ss_cold and 18.6 mV at ff_hot,
+the worse of I_B = 40 nA and 20 nA, and at I_B = 20 nA bias_ok does not fall
+once it has risen.
 
 Performance
 -----------
@@ -178,7 +186,7 @@ Figures at the three corners of the specification (tt; ss_cold: ss, 1.7 V,
    * - output-stage phase margin, deg (tia_loop)
      - 75.6
      - 78.0
-     - 73.0
+     - 68.6
      - 55 at least
    * - input-loop phase margin, deg (rgc_loop)
      - 85.4
@@ -188,7 +196,7 @@ Figures at the three corners of the specification (tt; ss_cold: ss, 1.7 V,
 
 At tt only: input-referred noise 144.9 pA over 1 kHz to 100 kHz (noise), which
 gives 49.3 dB of dynamic range for a 120 nA p-p tone, and a supply current of
-20.8 uA with I_B excluded (supply). Over 30 fixed-seed mismatch samples at tt
+20.4 uA with I_B excluded (supply). Over 30 fixed-seed mismatch samples at tt
 (ac) f0 ranges from 16.2 kHz to 23.5 kHz and Q from 1.74 to 2.34.
 
 The stretch goals are not met: THD is -36 dBc against -46 dBc, and the dynamic
@@ -231,11 +239,12 @@ Whole channel
 
 The channel bench runs the IP with its controller as kit cells: power-down
 until en rises at 5 us, the start-up sequence, release, and a 20 nA p-p tone
-at 20 kHz on 100 nA of background. At tt the output is released at 530.5 us.
+at 20 kHz on 100 nA of background. At tt the output is released at 528.5 us.
 From 100 us after release the transimpedance at 20 kHz is 4.46 MOhm and the
 output sits 31 mV above half the supply; over the first two periods after
-release the transimpedance is 4.25 MOhm, and the step at release is 4.5 mV.
-In power-down the output stays within 0.06 mV of half the supply.
+release the transimpedance is 4.30 MOhm, and the step at release is 14.4 mV.
+In power-down the output stays within 0.2 mV of half the supply, and over the
+first 50 us after enable within 15.2 mV.
 
 At ss_cold and ff_hot the transistor-level controller did not release the
 output within the 820 us of the run, although the bias came up and the counter
@@ -252,9 +261,10 @@ In power-down the booster of rgc_input has no bias, so its output floats and
 the photocurrent still reaches the core's input. The output is held by the
 clamp divider meanwhile.
 
-When the bias comes on while the output is clamped, the output stage pulls
-the output about 0.3 V below mid-supply for about 3 us. This happens during the
-first clocks of the sequence, long before release.
+After release the lossy state y1 sits about 7% above I_q at every corner (ac
+operating point, device currents), which puts the output about 31 mV above
+half the supply. The startup bench reads it from node voltages as 5.5% at tt,
+8.1% at ss_cold and 2.1% at ff_hot.
 
 The plots are written by ``doc/plots.py`` from the run folders of the last
 ``signoff run``.

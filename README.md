@@ -29,13 +29,18 @@ All figures come from simulations of the schematic (hand-written SPICE of every 
 | input-referred noise, 1 to 100 kHz | 144.9 pA | 150 pA at most | noise, tt |
 | dynamic range | 49.3 dB | 49 dB at least | noise, tt |
 | passband gain over 20 to 160 nA background | 0.10 dB | 1 dB at most | background, three corners |
-| supply current, I_B excluded | 20.8 uA | 50 uA at most | supply, tt |
+| supply current, I_B excluded | 20.4 uA | 50 uA at most | supply, tt |
 | passband transimpedance of the whole channel after release | 4.46 MOhm | 4 to 6 MOhm | channel, tt |
 | output level after release, less half the supply | 31 mV at tt; not measured at ss_cold and ff_hot, where the controller did not release (open) | -100 to 100 mV | channel, three corners |
-| output-stage phase margin | 73.0 deg | 55 deg at least | tia_loop, three corners |
+| output-stage phase margin | 68.6 deg | 55 deg at least | tia_loop, three corners |
 | input-loop phase margin | 80.5 deg | 55 deg at least | rgc_loop, three corners |
 | class-A margin, full scale at f0, Q = 2 and 4 | 22.9 % | 10 % at least (own row) | fullscale, three corners |
-| clamped level with 5 mV of offset | 20.6 mV | 50 mV at most (own row) | clamp, three corners |
+| clamped level with 5 mV of offset | 24.4 mV | 50 mV at most (own row) | clamp, three corners |
+| I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners |
+| clamped output from enable to release, less half the supply | 26.3 mV | 50 mV at most (own row) | startup, three corners |
+| bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners |
+| y1 after release, from I_q | 5.5 % at tt, 8.1 % at ss_cold (open) | 5 % at most (own row) | startup, three corners |
+| net charge current into C2 after release, over y2 | 0.05 % | 5 % at most (own row) | startup, three corners |
 
 Every figure is from the schematic. The stretch goals are not met (THD -36 dBc against -46 dBc, dynamic range 49.3 dB against 54 dB). The datasheet (doc/datasheet.rst) gives the figures at each corner.
 
