@@ -18,20 +18,37 @@ ibp vbp 0 dc 10n
 * output held at half the supply, as the transimpedance stage holds it
 vsig isig 0 {vdd/2}
 
-* reset released through 1 kohm
-vlow low 0 0
-vhigh high 0 {vdd}
-rrst low rst 1k
-rrstb high rst_b 1k
+* reset through 1 kohm, held for the first 20 us when hold is 1
+.param hold=0
+vrst rst_s 0 pwl(0 {hold*vdd} 20u {hold*vdd} 20.1u 0)
+rrst rst_s rst 1k
+vrstb rstb_s 0 pwl(0 {(1-hold)*vdd} 20u {(1-hold)*vdd} 20.1u {vdd})
+rrstb rstb_s rst_b 1k
 
-* initial guesses at the loop nodes, as in the channel benches
-.nodeset v(xcore.c1)=0.88 v(xcore.c2)=0.88 v(xcore.vlo)=0.42 v(iin)=0.9 v(iq)=0.88
-.nodeset v(xcore.n1)=0.4 v(xcore.n2)=0.4 v(xcore.k1)=1.05 v(xcore.k2)=1.05 v(vbp)=0.74
-.nodeset v(xcore.f1)=0.67 v(xcore.f2)=0.67
+* initial guesses at the loop nodes, set from a release transient as in the channel benches
+.param guess_c1=0.8 guess_c2=0.8 guess_vlo=0.37 guess_n1=0.35 guess_n2=0.35 guess_k1=1.1 guess_k2=1.1
+.param guess_f1=0.65 guess_f2=0.65 guess_iin=0.8 guess_iq=0.8 guess_vbp=0.85
+.nodeset v(xcore.c1)={guess_c1} v(xcore.c2)={guess_c2} v(xcore.vlo)={guess_vlo} v(xcore.n1)={guess_n1}
+.nodeset v(xcore.n2)={guess_n2} v(xcore.k1)={guess_k1} v(xcore.k2)={guess_k2} v(xcore.f1)={guess_f1}
+.nodeset v(xcore.f2)={guess_f2} v(iin)={guess_iin} v(iq)={guess_iq} v(vbp)={guess_vbp}
 
 .control
 set wr_singlescale
 set wr_vecnames
+* operating point reached from the reset state
+alterparam hold = 1
+reset
+tran 1u 300u 0 2u
+foreach net c1 c2 vlo n1 n2 k1 k2 f1 f2
+  let final = v(xcore.$net)[length(v(xcore.$net)) - 1]
+  alterparam guess_$net = $&final
+end
+foreach net iin iq vbp
+  let final = v($net)[length(v($net)) - 1]
+  alterparam guess_$net = $&final
+end
+alterparam hold = 0
+reset
 ac dec 40 200 1meg
 let gain = mag(i(vsig))
 wrdata ac.dat gain

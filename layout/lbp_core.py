@@ -11,7 +11,7 @@ from matplotlib.collections import PolyCollection
 # device sizes, total w and l in um and the fingers (or m units) each is drawn as
 SIZE = {
     "loop": (40, 2, 4),        # xm_in xm_fa1 xm_ch1 xm_cc1 xm_x1 xm_out xm_fa2 xm_ch2 xm_cc2 xm_y2
-    "q": (80, 2, 8),           # xm_q
+    "q": (84, 2, 8),           # xm_q
     "cb": (0.42, 8, 1),        # xm_cb
     "mirror": (2, 8, 4),       # xm_pk1 xm_pc1 xm_pk2 xm_pc2, pfet_01v8_lvt
     "follower": (13.44, 8, 32),  # xm_pf1 xm_pf2, m=32 units of w=0.42
@@ -185,8 +185,10 @@ n1_nets = mirrored([("f1", "c1"), ("h1", "iin"), ("c1", "c2")], "n1")
 n2_nets = mirrored([("f2", "c2"), ("h2", "c1"), ("c2", "iq")], "n2")
 h1_nets = fingers([("k1", "vcb")] * 2, "h1", dummy="h1")
 h2_nets = fingers([("k2", "vcb")] * 2, "h2", dummy="h2")
-quiescent = [("iq", "iq")] * (SIZE["q"][2] // 4)
-vlo_nets = mirrored(quiescent[:len(quiescent) // 2] + [("iin", "iin"), ("isig", "c1")] + quiescent[len(quiescent) // 2:], "vlo")
+# xm_q is 5% wider than two loop devices, so its halves are stacks of their own either side of
+# the input and output pair
+quiescent_nets = fingers([("iq", "iq")] * (SIZE["q"][2] // 4), "vlo", dummy="vlo")
+vlo_nets = mirrored([("iin", "iin"), ("isig", "c1")], "vlo")
 mirror_nets = fingers([("k1", "k1"), ("c1", "k1"), ("c1", "k1"), ("k1", "k1"),
                        ("k2", "k2"), ("c2", "k2"), ("c2", "k2"), ("k2", "k2")], "vdd", dummy="vdd")
 
@@ -211,7 +213,8 @@ def build(center=45.0):
     # deep n-well, one p-well island per source net
     well_bottom = y + 1.5
     band = Band("n")
-    island_row(band, center - 31, [("loop", *vlo_nets), ("cb", ["vlo", "vcb"], ["vcb"])], "vlo")
+    island_row(band, center - 31, [("q", *quiescent_nets), ("loop", *vlo_nets), ("q", *quiescent_nets),
+                                   ("cb", ["vlo", "vcb"], ["vcb"])], "vlo")
     bands.append(band)
     y = band.draw(well_bottom + 2.2, straps)
 

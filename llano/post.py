@@ -44,7 +44,7 @@ LOOP = {
     "out": ("xa.xcore.c1", "xa.xcore.vlo", 1),
     "fa2": ("xa.xcore.c2", "xa.xcore.n2", 1),
     "ch2": ("xa.xcore.c1", "xa.xcore.n2", 1),
-    "q": ("xa.iq", "xa.xcore.vlo", 2),
+    "q": ("xa.iq", "xa.xcore.vlo", 2.1),
     "y2": ("xa.iq", "xa.xcore.n2", 1),
 }
 CALIBRATION = (160e-9, 40e-9)
@@ -74,10 +74,11 @@ def min_current(folder, name="loop.dat"):
     return float(min(current.min() for current in loop_currents(folder, name).values()))
 
 
-def balance_pct(folder, name="loop.dat"):
-    """Mismatch of the lossless charge current against its sink at the first row, in percent."""
+def y1_error_pct(folder, name="loop.dat"):
+    """Lossy state over I_q, less one, at the first row in percent: the input of the lossless
+    section, which balances at zero."""
     currents = loop_currents(folder, name)
-    return 100 * abs(float(currents["ch2"][0] / currents["y2"][0]) - 1)
+    return 100 * abs(float(currents["out"][0] / (currents["q"][0] / 2)) - 1)
 
 
 def cascode_headroom(folder, name="loop.dat"):
@@ -93,7 +94,7 @@ def ac(folder):
     emit("q", result["q"])
     emit("zt_peak_mohm", result["peak"] / 1e6)
     emit("min_current_na", min_current(folder) * 1e9)
-    emit("balance_pct", balance_pct(folder))
+    emit("y1_error_pct", y1_error_pct(folder))
     emit("cascode_vds_mv", cascode_headroom(folder) * 1e3)
 
 
@@ -112,7 +113,7 @@ def tune(folder):
         f0[bias] = measure.bandpass(data[:, 0], data[:, 1])["f0"]
         emit(f"f0_{bias}_khz", f0[bias] / 1e3)
     emit("f0_ratio", f0[60] / f0[20])
-    emit("balance_pct", max(balance_pct(folder, f"loop_{bias}.dat") for bias in (20, 60)))
+    emit("y1_error_pct", max(y1_error_pct(folder, f"loop_{bias}.dat") for bias in (20, 60)))
 
 
 def background(folder):
@@ -156,7 +157,7 @@ def noise(folder):
     rms, f0 = measure.input_noise(density[:, 0], density[:, 1], response[:, 0], response[:, 1])
     emit("in_noise_pa", rms * 1e12)
     emit("dr_db", measure.dynamic_range_db(rms, TONE_PP))
-    emit("balance_pct", balance_pct(folder))
+    emit("y1_error_pct", y1_error_pct(folder))
     for block, volts in contributions(folder).items():
         emit(f"noise_{block}_pa", volts / f0["peak"] * 1e12)
 
@@ -237,8 +238,8 @@ def steady_state(run, iq, c2, settle=25e-6, step=600e-6, calibration=1.05):
     """Lossy state over I_q and lossless charge balance after release, from node voltages.
 
     n U_T is the gate-source step of the bench device when its current rises by 5%. y1 / I_q is
-    exp((v(c1) - v(iq)) / n U_T), since xm_out and xm_q run at one density when y1 = I_q. The charge
-    balance is C2 dv(c2)/dt over y2, with y2 = I_q exp((v(vlo) - v(n2)) / n U_T) from xm_y2 against xm_q.
+    exp((v(c1) - v(iq)) / n U_T) times the density of xm_q over that of xm_out at y1 = I_q. The charge
+    balance is C2 dv(c2)/dt over y2, with y2 from xm_y2 against xm_q in the same way.
     """
     time = run["time"]
     window = time >= run["release"] + settle
@@ -249,8 +250,9 @@ def steady_state(run, iq, c2, settle=25e-6, step=600e-6, calibration=1.05):
     nut = (np.mean(run["v(cal)"][after]) - np.mean(run["v(cal)"][before])) / math.log(calibration)
     if not nut > 0:
         raise measure.MeasureError("startup: calibration step did not raise the gate voltage")
-    y1_ratio = math.exp(np.mean(run["v(xa.xcore.c1)"][window] - run["v(xa.iq)"][window]) / nut)
-    y2 = iq * math.exp(np.mean(run["v(xa.xcore.vlo)"][window] - run["v(xa.xcore.n2)"][window]) / nut)
+    density = 2 / LOOP["q"][2]
+    y1_ratio = density * math.exp(np.mean(run["v(xa.xcore.c1)"][window] - run["v(xa.iq)"][window]) / nut)
+    y2 = density * iq * math.exp(np.mean(run["v(xa.xcore.vlo)"][window] - run["v(xa.xcore.n2)"][window]) / nut)
     slope = np.polyfit(time[window], run["v(xa.xcore.c2)"][window], 1)[0]
     return {"nut": nut, "y1_ratio": y1_ratio, "y2": y2, "slope": slope, "balance": c2 * slope / y2}
 

@@ -43,8 +43,9 @@ xm_pk2 k2 k2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=4.64 as=4.64 pd=32.6
 xm_pc2 c2 k2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * quiescent sink i_int i_q / z out of c2, which balances the charge when y1 = i_q; the reference
-* diode runs at twice i_q and twice the width, which halves its noise on the sink
-xm_q iq iq vlo vlo sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* diode runs at twice i_q, which halves its noise on the sink, and is drawn 5% wider than twice
+* the loop width to cancel the drain-bias offset of the lossless balance (y1 was 5.5% high at tt)
+xm_q iq iq vlo vlo sky130_fd_pr__nfet_01v8 w=84 l=2 ad=24.4 as=24.4 pd=168.6 ps=168.6
 xm_y2 c2 iq n2 n2 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * cascode bias one vgs above vlo (0.59 V at i_b); the cascodes hold the charge devices' drains

@@ -56,8 +56,8 @@ def test_loop_currents_from_gate_voltages(tmp_path):
     assert currents["ch1"][0] == pytest.approx(3e-7, rel=1e-6)
     assert currents["ch2"][0] == pytest.approx(1.2e-7, rel=1e-6)
     assert currents["x1"][0] == pytest.approx(2e-7, rel=1e-6)
-    assert currents["q"][0] == pytest.approx(3.4e-7, rel=1e-6)
-    assert post.balance_pct(tmp_path) == pytest.approx(100 * (1 - 1.2 / 1.7), rel=1e-6)
+    assert currents["q"][0] == pytest.approx(2.1 * 1.7e-7, rel=1e-6)
+    assert post.y1_error_pct(tmp_path) == pytest.approx(100 * (1 - 1.2 / (1.7 * 1.05)), rel=1e-6)
 
 
 @pytest.mark.parametrize("drains", [(0.30, 0.12), (0.12, 0.30)])
@@ -179,10 +179,12 @@ def startup_rows(dip=0.03, dip_time=30e-6, ok_rise=40e-6, ok_gap=None, nut=0.04,
     ok = np.where(time >= ok_rise, 1.8, 0.0)
     if ok_gap is not None:
         ok = np.where((time >= ok_gap[0]) & (time < ok_gap[1]), 0.0, ok)
+    # xm_q is 2.1 loop units wide at twice I_q
+    density = 2 / 2.1
     iq = np.full_like(time, 0.79)
-    c1 = iq + nut * math.log(y1_ratio)
+    c1 = iq + nut * math.log(y1_ratio / density)
     vlo = np.full_like(time, 0.37)
-    n2 = vlo - nut * math.log(y2_ratio)
+    n2 = vlo - nut * math.log(y2_ratio / density)
     y2 = 4 * bias * y2_ratio
     c2_node = 0.79 + imbalance * y2 / c2 * (time - 535e-6)
     cal = 0.41 + np.where(time > 600e-6, nut * math.log(1.05), 0.0)
