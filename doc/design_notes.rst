@@ -123,6 +123,17 @@ Second stable state of the lossless section
    once it is entered, so a disturbance that drives c2 down to n2 holds the
    filter until the next enable. See the review table.
 
+Lossy state above I_q after release
+   With the reference diode xm_q at exactly twice the loop width, y1 settled
+   5.5% above I_q at tt, 7.3% at ss_cold and 3.2% at ff_hot (start-up bench,
+   extracted core), against the start-up row's 5%. The lossless section
+   balances with c1 1 mV to 3 mV above iq because xm_ch2 and xm_y2, and the
+   pmos mirror between them, work at different drain voltages, and xm_out
+   sits at a higher drain voltage than xm_q. The start-up itself reached the
+   operating point of the ac bench. xm_q is now drawn 5% wider than twice the
+   loop width (w = 84 um), which centres y1 on I_q. y1 is 0.5%, 2.1% and 1.8%
+   off after release. The output offset after release falls with it.
+
 Device currents on the drawn core
    The benches read the core's translinear currents with @m probes, which
    name devices of the schematic. The extracted core names its fingers X0,
@@ -144,6 +155,17 @@ Filtered gate line set by leakage
    only, and the filter resistor is a subthreshold nfet in deep n-well biased
    by a replica at I_B/80 (about 50 MOhm, 190 Hz with 16 pF). The line now
    sits within 20 uV of the diode.
+
+bias_ok threshold over the corners
+   The first keeper (pfet 0.42/20) copied a pfet 5/2 reference whose
+   threshold differs from it by up to 0.19 V at ss_cold, so bias_ok needed 26
+   to 29 nA of I_B and the output was never released at I_B = 20 nA. Its 1 MOhm
+   reference branch drew about 1 uA, and ok_n floated in power-down. A
+   one-unit keeper is now copied, through a matched pmos pair, from a 27-unit
+   nmos diode fed by 5 MOhm of res_high_po. An nmos diode leaves more of the
+   supply across the resistor than a pmos one, which narrows the spread. The
+   threshold is 10.0 nA at tt, 8.1 nA at ss_cold and 12.7 nA at ff_hot, for
+   0.23 uA to 0.34 uA, and ok_n is held high while bias_en is low.
 
 Input and output stages
 -----------------------
@@ -170,6 +192,33 @@ Tuning ratio under the output pole
 
    The 75 kHz pole is kept. It reaches the 2.84 aimed at for tt and costs
    0.1 dB of dynamic range.
+
+Output dip at enable
+   Every enable pulled the clamped output about 260 mV below mid-supply. The
+   output sink came on with the bias line while the second stage's gate was
+   still high, and the clamp tap (about 450 kOhm) could not hold 5 pF. A slow
+   RC on the sink gate made it worse, because the output stage needs its
+   nominal gm for stability and the clamped loop limit-cycled (180 mV at tt).
+   While clamped, a transmission gate now ties the second stage's gate d2 to
+   the itia replica, which is the same unit as the output pmos at the same
+   density, so the output pmos comes up with its sink. The clamp tap has 15 pF
+   to vdd and 10 pF to vss, counting the 5 pF load in the lower half. The
+   largest error from enable to release is 27 mV (start-up bench, ss_cold).
+   The tie lowers the clamped loop gain, so the clamped level moved to 13 mV
+   to 24 mV from mid-supply (clamp bench).
+
+vmid behind its capacitor during a supply ramp
+   With 20 pF to ground behind 450 kOhm, vmid was 180 mV low 10 us after the
+   supply ramp and still 67 mV low 8 us later, and the clamped output
+   followed it. The capacitor is split, 10 pF to each rail, so vmid stays at
+   half the supply through the ramp with the same filtering.
+
+Output leakage in power-down
+   After a supply ramp d2 floated 0.8 V below vdd, and the output pmos leaked
+   0.17 uA at tt and 0.42 uA at ff_hot, which put the output 79 mV and 172 mV
+   above mid-supply before enable. In power-down itia and d2 are now parked at
+   two thirds of the supply from the clamp divider, which cuts the leakage
+   below 50 nA at ff_hot.
 
 Booster gain too high
    With a booster and load of l = 0.5 um the booster gain was about 70, and
