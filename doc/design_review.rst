@@ -109,3 +109,66 @@ drawn. Every fix is in the circuits and benches listed in the last column.
      - A second divider gives the clamp tap, apart from the one that feeds the
        op-amp's reference input.
      - clamp bench with 5 mV of offset of either sign (clamp_error_mv).
+   * - R11
+     - bias_ok needed 26 nA to 29 nA of I_B, so at I_B = 20 nA the output was
+       never released, and ok_n floated in power-down.
+     - blocking
+     - Keeper and reference from one nmos unit, a threshold near 10 nA at
+       every corner, ok_n held while bias_en is low.
+     - bias_ok_threshold row (bias_ok bench); bias_ok_hold row (start-up
+       bench at I_B = 20 nA).
+   * - R12
+     - Every enable pulled the clamped output about 260 mV below mid-supply.
+     - serious
+     - The second stage's gate is tied to the bias replica while clamped, so
+       the output pmos comes up with its sink; the clamp tap and vmid are
+       decoupled to both rails.
+     - enable_level row (start-up bench, bias from zero).
+   * - R13
+     - Groups drawn with m = N were simulated with the mismatch of one unit.
+     - serious
+     - mult = N beside every m = N of a matched group.
+     - f0_mismatch and q_mismatch rows; spreads before and after in the
+       design notes.
+   * - R14
+     - The charge cascodes kept 83 mV and 92 mV at ss_cold, I_B = 60 nA and
+       160 nA of background.
+     - serious
+     - The pmos charge mirrors are pfet_01v8_lvt, which lifts their diode
+       node by about 0.3 V.
+     - ac bench prints cascode_vds_mv; make crossings runs it and THD at
+       I_B = 60 nA and 160 nA of background.
+   * - R15
+     - Start-up was not shown, and the ss_cold figures depended on .nodeset.
+     - serious
+     - A start-up bench from a supply ramp with no initial guesses; the
+       operating-point benches take their guesses from a release transient
+       and print y1 against I_q.
+     - startup_y1 and startup_balance rows (start-up bench).
+   * - R16
+     - The whole channel never released at ss_cold and ff_hot.
+     - blocking
+     - RELEASE_FIX
+     - channel_mid row at every corner; release_count row (channel bench).
+   * - R17
+     - Noise had 3.4% of margin before the core was drawn.
+     - minor
+     - Low-threshold charge mirrors in strong inversion; four attempts in the
+       design notes. 137 pA on the extracted core, against 135 pA aimed at.
+     - noise row; noise contributions by block (noise bench).
+   * - R18
+     - f0(60 nA)/f0(20 nA) was 2.79 against 2.7.
+     - minor
+     - The output pole is raised from 60 kHz to 75 kHz.
+     - f0_ratio row (tune bench).
+   * - R19
+     - The lossless section has a second stable state with c2 near n2, its
+       follower off and its sink in triode; Newton reached it from fixed
+       guesses in 10 of 30 mismatch samples.
+     - serious
+     - Open in the circuit. The reset precharges c1 and c2 to the quiescent
+       level, from which the release reached the intended state in every run
+       that was checked, and the benches find their operating point the same
+       way. A circuit that
+       leaves the second state is the next change to the core.
+     - startup rows; the operating-point benches print y1 against I_q.

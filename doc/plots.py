@@ -1,4 +1,4 @@
-"""Datasheet plots from a finished `signoff run signoff/llano_shaper.toml` (schematic figures)."""
+"""Datasheet plots from a finished `signoff run signoff/llano_shaper.toml` (the core extracted, the other blocks schematic)."""
 
 import sys
 from pathlib import Path
@@ -37,7 +37,7 @@ def transimpedance():
         ax.semilogx(data[:, 0], data[:, 1] / 1e6, label=corner)
     ax.set_xlim(1e3, 2e5)
     finish(fig, ax, "frequency (Hz)", "transimpedance (MOhm)",
-           "ac bench, I_B = 40 nA, Q setting 10, schematic", "transimpedance.png")
+           "ac bench, I_B = 40 nA, Q setting 10, core extracted", "transimpedance.png")
 
 
 def noise():
@@ -49,7 +49,7 @@ def noise():
     ax.loglog(density[:, 0], density[:, 1] / zt * 1e15, "--", label="output over transimpedance")
     ax.axvspan(1e3, 1e5, color="0.9")
     finish(fig, ax, "frequency (Hz)", "input noise (fA/rtHz)",
-           "noise bench, tt, 100 nA background, schematic", "noise.png")
+           "noise bench, tt, 100 nA background, core extracted", "noise.png")
 
 
 def channel():
@@ -58,7 +58,7 @@ def channel():
     ax.plot(data[:, 0] * 1e6, data[:, 1], label="out")
     ax.plot(data[:, 0] * 1e6, data[:, 2] * 0.2 + 0.5, label="clamp (scaled)")
     finish(fig, ax, "time (us)", "voltage (V)",
-           "channel bench, tt, schematic", "channel.png",
+           "channel bench, tt, core extracted", "channel.png",
            loc="lower left")
 
 
