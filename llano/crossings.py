@@ -14,19 +14,22 @@ CONFIG = "benches/crossings.toml"
 CORNERS = {
     "ss_cold_low": "ss, 1.7 V, 0 C, resistors and capacitors low",
     "ff_hot_1v7": "ff, 1.7 V, 70 C, resistors and capacitors high",
+    "ff_hot": "ff, 1.9 V, 70 C, resistors and capacitors low (a sign-off corner, for the leakage of the damping groups)",
 }
 LIMIT_FILES = ["signoff/llano_shaper.limits.toml", "signoff/llano_shaper.toml", "signoff/lbp_core.limits.toml"]
 
 # bench, the parameters it is swept over, and the figures that go into the table
 CASES = [
     ("ac", {"qsel": "0,1,2,3", "ibias": "20n,60n", "iback": "20n,160n"},
-     ["f0_khz", "q", "zt_peak_mohm", "min_current_na", "cascode_vds_mv"]),
+     ["f0_khz", "q", "zt_peak_mohm", "min_current_na", "y1_error_pct", "cascode_vds_mv"]),
     ("thd", {"ibias": "60n", "iback": "160n"}, ["thd_dbc", "min_current_na"]),
     ("fullscale", {"ibias": "20n,40n"}, ["class_a_q2_pct", "class_a_q4_pct"]),
     ("core", {}, ["f0_khz", "q"]),
     ("rgc_loop", {}, ["pm_deg", "gain_error_pct", "vpd_min_v", "vpd_max_v"]),
     ("tia_loop", {}, ["pm_deg"]),
     ("clamp", {}, ["clamp_error_mv", "clamp_step_mv"]),
+    ("bias_ok", {}, ["threshold_na", "falling_na"]),
+    ("startup", {}, ["enable_error_mv", "ok_low_us_20na", "y1_error_pct", "balance_pct"]),
 ]
 
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
@@ -72,7 +75,10 @@ def simulate(bench, sweep, jobs):
 
 def judge(figure, value, bounds, setting):
     bound = bounds.get(figure)
-    if bound is None or (figure == "ac.q" and float(dict(setting).get("qsel", 2)) != 2):
+    values = {key: float(number.rstrip("n")) for key, number in setting}
+    if bound is None or (figure == "ac.q" and values.get("qsel", 2) != 2):
+        return ""
+    if figure == "ac.f0_khz" and values.get("ibias", 40) != 40:
         return ""
     low, high = bound
     number = float(value)
@@ -125,7 +131,7 @@ sign-off corners leave out. The core is simulated from its extracted layout and 
 blocks from their schematics. The figures are records and gate nothing. A run is marked met
 or miss against the row of the same figure, where one exists; the rows hold at 100 nA of
 background and I_B = 40 nA, so a miss under other conditions is listed rather than failed.
-Q is judged only at its nominal setting (qsel = 2).
+Q is judged only at its nominal setting (qsel = 2), and f0 only at I_B = 40 nA.
 
 {corners}
 
