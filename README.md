@@ -16,40 +16,37 @@ llano-shaper is a current-mode bandpass shaper for the photodiode channel of an 
 
 ## Results
 
-The figures in the table below come from simulations of the schematic (hand-written SPICE of every block, the controller as kit standard cells) with estimated junction and wire loads, run before the core was drawn. Each figure names the bench that made it, run by `signoff run signoff/llano_shaper.toml`, at the named corner.
+The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `signoff run signoff/lbp_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and its own row on the extracted netlist. In the channel's configuration the core is simulated from that extraction (capacitance only) and the other blocks from their schematics, with estimated junction and wire loads. The figures below are from `signoff sim` runs of the project's benches on that netlist, at the corners named (tt; ss_cold: ss, 1.7 V, 0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low). `signoff run` in CI runs the same benches.
 
-| Row of the specification | Figure, worst over corners | Limit | Bench, corners |
-|---|---|---|---|
-| f0 at I_B = 40 nA | 19.3 kHz to 20.2 kHz | 14 to 26 kHz | ac, tt ss_cold ff_hot |
-| f0 over 30 mismatch samples | 16.2 kHz to 23.5 kHz | 14 to 26 kHz | ac, tt |
-| f0(60 nA) / f0(20 nA) | 2.79 to 2.83 | 2.7 to 3.3 | tune, three corners |
-| Q at the nominal setting | 1.99 to 2.02 | 1.6 to 2.4 | ac, three corners |
-| Q over 30 mismatch samples | 1.74 to 2.34 | 1.6 to 2.4 | ac, tt |
-| THD, 120 nA p-p at 10 kHz on 100 nA | -35.9 dBc | -34 dBc at most | thd, three corners |
-| input-referred noise, 1 to 100 kHz | 144.9 pA | 150 pA at most | noise, tt |
-| dynamic range | 49.3 dB | 49 dB at least | noise, tt |
-| passband gain over 20 to 160 nA background | 0.10 dB | 1 dB at most | background, three corners |
-| supply current, I_B excluded | 20.4 uA | 50 uA at most | supply, tt |
-| passband transimpedance of the whole channel after release | 4.46 MOhm | 4 to 6 MOhm | channel, tt |
-| output level after release, less half the supply | 31 mV at tt; not measured at ss_cold and ff_hot, where the controller did not release (open) | -100 to 100 mV | channel, three corners |
-| output-stage phase margin | 68.6 deg | 55 deg at least | tia_loop, three corners |
-| input-loop phase margin | 80.5 deg | 55 deg at least | rgc_loop, three corners |
-| class-A margin, full scale at f0, Q = 2 and 4 | 22.9 % | 10 % at least (own row) | fullscale, three corners |
-| clamped level with 5 mV of offset | 24.4 mV | 50 mV at most (own row) | clamp, three corners |
-| I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners |
-| clamped output from enable to release, less half the supply | 26.3 mV | 50 mV at most (own row) | startup, three corners |
-| bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners |
-| y1 after release, from I_q | 5.5 % at tt, 8.1 % at ss_cold (open) | 5 % at most (own row) | startup, three corners |
-| net charge current into C2 after release, over y2 | 0.05 % | 5 % at most (own row) | startup, three corners |
-
-Every figure is from the schematic. The stretch goals are not met (THD -36 dBc against -46 dBc, dynamic range 49.3 dB against 54 dB). The datasheet (doc/datasheet.rst) gives the figures at each corner.
-
-The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `signoff run signoff/lbp_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and the core bench on the extracted netlist. The core occupies 446 um by 362 um, most of it the two MIM arrays.
-
-| Core bench, extracted | tt | ss_cold | ff_hot | Limit |
+| Block | Row | Figure, worst over corners | Limit | Bench, corners |
 |---|---|---|---|---|
-| f0 | 19.71 kHz | 19.26 kHz | 19.51 kHz | 14 to 26 kHz |
-| Q | 2.00 | 1.97 | 2.02 | |
+| channel | f0 at I_B = 40 nA | 19.15 kHz to 19.78 kHz | 14 to 26 kHz | ac, three corners |
+| channel | f0 over 30 mismatch samples | 16.79 kHz to 22.79 kHz | 14 to 26 kHz | ac, tt |
+| channel | f0(60 nA) / f0(20 nA) | 2.834 to 2.871 | 2.7 to 3.3 | tune, three corners |
+| channel | Q at the nominal setting | 1.98 to 2.02 | 1.6 to 2.4 | ac, three corners |
+| channel | Q over 30 mismatch samples | 1.88 to 2.19 | 1.6 to 2.4 | ac, tt |
+| channel | THD, 120 nA p-p at 10 kHz on 100 nA | -37.3 dBc | -34 dBc at most | thd, three corners |
+| channel | input-referred noise, 1 to 100 kHz | 137.3 pA | 150 pA at most | noise, tt |
+| channel | dynamic range | 49.8 dB | 49 dB at least | noise, tt |
+| channel | passband gain over 20 to 160 nA background | 0.02 dB | 1 dB at most | background, three corners |
+| channel | supply current, I_B excluded | 20.6 uA | 50 uA at most | supply, tt |
+| channel | passband transimpedance after release | @ZT@ | 4 to 6 MOhm | channel, tt |
+| channel | output level after release, less half the supply | @MID@ | -100 to 100 mV | channel, three corners |
+| channel | rising clock edges from bias_ok to release | @COUNT@ | 513 to 515 (own row) | channel, three corners |
+| channel | class-A margin, full scale at f0, Q = 2 and 4 | 20.3 % | 10 % at least (own row) | fullscale, three corners |
+| channel | clamped output from enable to release, less half the supply | 26.8 mV | 50 mV at most (own row) | startup, three corners |
+| channel | y1 after release, from I_q | 2.1 % | 5 % at most (own row) | startup, three corners |
+| channel | net charge current into C2 after release, over y2 | 0.04 % | 5 % at most (own row) | startup, three corners |
+| lbp_core | f0 of the core alone | 19.51 kHz to 19.92 kHz | 14 to 26 kHz | core, three corners |
+| tia_out | phase margin, released and clamped | 68.6 deg | 55 deg at least | tia_loop, three corners |
+| tia_out | clamped level with 5 mV of offset | 24.4 mV | 50 mV at most (own row) | clamp, three corners |
+| rgc_input | phase margin of the input loop | 80.5 deg | 55 deg at least | rgc_loop, three corners |
+| qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners |
+| qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners |
+
+The stretch goals are not met: THD is -37.3 dBc against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
+
+The core occupies 522 um by 362 um (0.189 mm2), most of it the two MIM arrays.
 
 ![layout of the bandpass core](doc/lbp_core_layout.png)
 
@@ -78,7 +75,14 @@ The tests, as CI runs them (Python tests, then `signoff run` on every configurat
 
     make test
 
-`make channel` and `make test` install the Python packages that the project imports into `build/venv` and build the sizing tables and the controller's netlist from source. The EDA tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog and the sky130A kit in `$PDK_ROOT`.
+One bench at one corner, the mismatch run of the ac bench, the crossings and the datasheet plots (the last from the run folders of a finished `signoff run`):
+
+    make bench-thd CORNER=ss_cold
+    make mismatch
+    make crossings
+    make plots
+
+Every target installs the Python packages that the project imports into `build/venv` and builds the sizing tables, the controller's netlist and the core's layout from source. The EDA tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
 
 ## Sign-off
 
