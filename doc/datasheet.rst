@@ -7,13 +7,15 @@ channel on SKY130 at 1.8 V. It takes the photocurrent of a photodiode with
 bandpass-shaped voltage at mid-supply to the chip's ADC, with about 5 MOhm of
 transimpedance at f0 = 20 kHz.
 
-Every figure in this document comes from simulation of the schematic: the
-hand-written SPICE of each block with estimated junction and wire loads, the
-controller as sky130_fd_sc_hd cells at transistor level. The core is not drawn
-yet, so no figure is extracted, and no behavioural model exists yet. Each
-figure names the bench that made it. Unless stated otherwise the benches ran
-under ``signoff run signoff/llano_shaper.toml`` at the typical corner (tt,
-1.8 V, 27 C), at I_B = 40 nA, Q setting 10 and 100 nA of background.
+Every figure in this document comes from simulation with the bandpass core
+extracted from its layout (capacitance only, by signoff's Magic extraction)
+and the other blocks as schematics: the hand-written SPICE of each block with
+estimated junction and wire loads, the controller as sky130_fd_sc_hd cells at
+transistor level. No behavioural model exists yet. Each figure names the bench
+that made it, run with ``signoff sim signoff/llano_shaper.toml BENCH``, which
+runs the same decks as ``signoff run``. Unless stated otherwise the benches ran
+at the typical corner (tt, 1.8 V, 27 C), at I_B = 40 nA, Q setting 10 and
+100 nA of background.
 
 Operation
 ---------
@@ -35,19 +37,24 @@ feeds, so that
    \tau \dot{z} = y_1 - I_q, \qquad
    \tau = \frac{n U_T C}{I_{int}}
 
-with I_int = 8 I_B, I_q = 4 I_B and C = 61.8 pF. The current from the input to
+with I_int = 8 I_B, I_q = 4 I_B and C = 61.8 pF. Each charge current reaches
+its capacitor through a pfet_01v8_lvt mirror held in strong inversion. The current from the input to
 y1 is a bandpass of centre frequency 1/(2 pi tau) and peak gain Q. Q is
 I_int/idamp, set by the damping current that the bias bank selects.
 
 tia_out subtracts isub = I_q from y1 and converts the difference with a Miller
-two-stage amplifier and R_f = 2.5 MOhm (res_high_po) in parallel with 1.06 pF,
-a pole at 60 kHz. vmid comes from an always-on divider; a second divider gives
-the tap that holds the output while clamped.
+two-stage amplifier and R_f = 2.5 MOhm (res_high_po) in parallel with 0.84 pF,
+a pole at 75 kHz. vmid comes from an always-on divider and a second divider
+gives the tap that holds the output while clamped, both decoupled to both
+rails. While clamped the second stage's gate is tied to its bias replica, so
+the output stage comes up with its sink at enable.
 
 qbias_bank derives every current from I_B. Its pmos outputs share one gate
 line filtered at about 190 Hz by a 50 MOhm subthreshold resistor and 16 pF;
 the filter is bypassed, and a fast-start branch pulls the line within about
-60 us, while byp is high.
+60 us, while byp is high. bias_ok compares the I_B copy with a keeper of the
+same unit device, copied from a reference fed by 5 MOhm, and rises at about
+10 nA.
 
 Ports
 -----
@@ -130,15 +137,16 @@ A qsel change while running restarts the sequence at clock 256.
 The startup bench ramps the supply from zero over 10 us with en low, raises en
 at 20 us and drives the sequence above from the bench, with no initial
 conditions. Between enable and release the clamped output stays within
-14.2 mV of half the supply at tt, 26.3 mV at ss_cold and 18.6 mV at ff_hot,
+14.5 mV of half the supply at tt, 26.8 mV at ss_cold and 18.6 mV at ff_hot,
 the worse of I_B = 40 nA and 20 nA, and at I_B = 20 nA bias_ok does not fall
-once it has risen.
+once it has risen. After release y1 is within 0.5%, 2.1% and 1.8% of I_q, and
+the net charge current into C2 is below 0.05% of the lossless sink.
 
 Performance
 -----------
 
 Figures at the three corners of the specification (tt; ss_cold: ss, 1.7 V,
-0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low), schematic.
+0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low), core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -149,43 +157,43 @@ Figures at the three corners of the specification (tt; ss_cold: ss, 1.7 V,
      - ff_hot
      - Limit
    * - f0, kHz (ac)
-     - 20.1
-     - 19.3
-     - 20.2
+     - 19.78
+     - 19.15
+     - 19.69
      - 14 to 26
    * - Q at setting 10 (ac)
      - 2.00
-     - 1.99
+     - 1.98
      - 2.02
      - 1.6 to 2.4
    * - peak transimpedance, MOhm (ac)
-     - 4.48
-     - 4.52
-     - 4.38
+     - 4.59
+     - 4.67
+     - 4.45
      -
    * - f0(60 nA)/f0(20 nA) (tune)
-     - 2.81
-     - 2.79
-     - 2.83
+     - 2.852
+     - 2.834
+     - 2.871
      - 2.7 to 3.3
    * - THD, 120 nA p-p at 10 kHz, dBc (thd)
-     - -36.3
-     - -36.6
-     - -35.9
+     - -37.8
+     - -38.1
+     - -37.3
      - -34 at most
    * - gain spread over background, dB (background)
-     - 0.05
-     - 0.10
-     - 0.06
+     - 0.016
+     - 0.003
+     - 0.017
      - 1 at most
    * - class-A margin at Q = 2 / Q = 4, % (fullscale)
-     - 33 / 23
-     - 38 / 36
-     - 35 / 24
+     - 28.0 / 20.3
+     - 30.3 / 24.7
+     - 26.0 / 21.0
      - 10 at least
    * - output-stage phase margin, deg (tia_loop)
-     - 75.6
-     - 78.0
+     - 75.4
+     - 77.9
      - 68.6
      - 55 at least
    * - input-loop phase margin, deg (rgc_loop)
@@ -193,14 +201,24 @@ Figures at the three corners of the specification (tt; ss_cold: ss, 1.7 V,
      - 80.5
      - 92.0
      - 55 at least
+   * - clamped level with 5 mV of offset, mV (clamp)
+     - 13.0
+     - 24.4
+     - 6.7
+     - 50 at most
+   * - f0 of the core alone, kHz (core)
+     - 19.92
+     - 19.51
+     - 19.67
+     - 14 to 26
 
-At tt only: input-referred noise 144.9 pA over 1 kHz to 100 kHz (noise), which
-gives 49.3 dB of dynamic range for a 120 nA p-p tone, and a supply current of
-20.4 uA with I_B excluded (supply). Over 30 fixed-seed mismatch samples at tt
-(ac) f0 ranges from 16.2 kHz to 23.5 kHz and Q from 1.74 to 2.34.
+At tt only: input-referred noise 137.3 pA over 1 kHz to 100 kHz (noise), which
+gives 49.8 dB of dynamic range for a 120 nA p-p tone, and a supply current of
+20.6 uA with I_B excluded (supply). Over 30 fixed-seed mismatch samples at tt
+(ac) f0 ranges from 16.79 kHz to 22.79 kHz and Q from 1.88 to 2.19.
 
-The stretch goals are not met: THD is -36 dBc against -46 dBc, and the dynamic
-range 49.3 dB against 54 dB.
+The stretch goals are not met: THD is -37.3 dBc against -46 dBc, and the
+dynamic range 49.8 dB against 54 dB.
 
 .. image:: transimpedance.png
 
@@ -209,7 +227,7 @@ Noise
 
 The noise bench is a .noise estimate of the released channel with the
 photocurrent noiseless. Grouped by block, the input-referred contributions over
-1 kHz to 100 kHz are (tt, schematic):
+1 kHz to 100 kHz are (tt, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -217,20 +235,19 @@ photocurrent noiseless. Grouped by block, the input-referred contributions over
    * - Block
      - pA rms
    * - lbp_core
-     - 127.8
+     - 118.7
    * - rgc_input
-     - 51.7
+     - 51.6
    * - qbias_bank
-     - 41.3
+     - 41.1
    * - tia_out
-     - 10.1
+     - 15.7
    * - total
-     - 144.9
+     - 137.3
 
-In the core the input diode, the output copy of y1, the charge devices and the
-quiescent reference each contribute 35 pA to 55 pA, about a third of it flicker
-noise. Note that noise is close to its limit of 150 pA, which leaves little
-room for the extracted layout.
+Most of the core's share is the shot noise of the loop devices, the input
+diode and the output copy of y1 first, which only a larger integrator current
+lowers.
 
 .. image:: noise.png
 
@@ -254,6 +271,33 @@ corners.
 
 .. image:: channel.png
 
+Layout
+------
+
+The bandpass core is drawn by ``layout/lbp_core.py`` (gdstk) and checked by
+``signoff run signoff/lbp_core.toml``: zero DRC errors in Magic's full rules
+and in the kit's KLayout deck, an LVS match in netgen, and the core bench on the
+extracted netlist. The loop devices are 10 um fingers in pairs that share a
+drain, mirrored about each island's centre with dummy fingers at the row ends.
+One deep n-well holds five p-well islands, one for each source net (vlo, n1,
+n2, h1, h2), each tied to its source. The two integrating capacitors are one
+array of column-interleaved units inside a ring of dummies. The core occupies
+522 um by 362 um (0.189 mm2). Area is reported only.
+
+.. image:: lbp_core_layout.png
+
+The other blocks are not drawn. Their schematics carry estimated junction and
+wire loads.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at slow and cold with low
+passives, at fast and hot at 1.7 V with high passives, and at ff_hot, with the
+ac bench at each Q setting, I_B of 20 nA and 60 nA and backgrounds of 20 nA and
+160 nA. The figures are in the crossings record (doc/crossings.rst), misses
+included.
+
 Limitations
 -----------
 
@@ -261,10 +305,12 @@ In power-down the booster of rgc_input has no bias, so its output floats and
 the photocurrent still reaches the core's input. The output is held by the
 clamp divider meanwhile.
 
-After release the lossy state y1 sits about 7% above I_q at every corner (ac
-operating point, device currents), which puts the output about 31 mV above
-half the supply. The startup bench reads it from node voltages as 5.5% at tt,
-8.1% at ss_cold and 2.1% at ff_hot.
+The lossless section has a second stable state, with c2 near the follower's
+source n2 and the lossless sink in triode. The reset sequence precharges both
+capacitors to the quiescent level, and the release reached the intended state
+in every run that was checked, but a disturbance that drives c2 down to n2
+would hold the filter there until the next enable. The design notes give the
+details.
 
 The plots are written by ``doc/plots.py`` from the run folders of the last
 ``signoff run``.
