@@ -6,7 +6,7 @@ supply: current from vdd of the released channel and its clocked controller, I_B
 iph pd 0 dc {iback} sin({iback} 10n 20k)
 
 * the controller runs from the same supply; its outputs see the wire load of the analog pins
-vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+vclk clk_s 0 pulse(0 {vdd} 0.5u 0.5n 0.5n 0.4995u 1u)
 rclk clk_s clk 1k
 rq1 hi_s qsel1 1k
 rq0 lo_s qsel0 1k

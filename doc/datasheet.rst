@@ -256,18 +256,46 @@ Whole channel
 
 The channel bench runs the IP with its controller as kit cells: power-down
 until en rises at 5 us, the start-up sequence, release, and a 20 nA p-p tone
-at 20 kHz on 100 nA of background. At tt the output is released at 528.5 us.
-From 100 us after release the transimpedance at 20 kHz is 4.46 MOhm and the
-output sits 31 mV above half the supply; over the first two periods after
-release the transimpedance is 4.30 MOhm, and the step at release is 14.4 mV.
-In power-down the output stays within 0.2 mV of half the supply, and over the
-first 50 us after enable within 15.2 mV.
+at 20 kHz on 100 nA of background, with a 1 MHz clock of 0.5 ns edges through
+1 kOhm.
 
-At ss_cold and ff_hot the transistor-level controller did not release the
-output within the 820 us of the run, although the bias came up and the counter
-ran; the gate netlist releases at clock 512 in Icarus. This is an open item of
-the sign-off, and the output level after release is not measured at those
-corners.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (channel)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - release, us
+     - 528.5
+     - 496.5
+     - 527.5
+     - 513 to 515 clocks after bias_ok
+   * - transimpedance at 20 kHz, MOhm
+     - 4.59
+     - 4.61
+     - 4.44
+     - 4 to 6 at tt
+   * - output after release, less half the supply, mV
+     - 11.3
+     - 5.5
+     - 14.4
+     - -100 to 100
+   * - transimpedance over the first two periods, MOhm
+     - 4.40
+     - 4.12
+     - 4.29
+     - 4 to 6 at tt
+   * - largest error over the first 50 us after enable, mV
+     - 15.2
+     - 33.1
+     - 16.0
+     -
+
+At ss_cold the transistor-level controller inside the whole channel releases
+the output about 32 clocks early, which is open (see the design notes). The
+gate netlist counts correctly in Icarus.
 
 .. image:: channel.png
 

@@ -307,7 +307,25 @@ Operating point at ss_cold
 
 Release at the slow and fast corners
    In the channel bench the transistor-level controller released the output at
-   tt (530.5 us) but never at ss_cold and ff_hot, although bias_ok rose and the
-   counter ran. The gate netlist releases at clock 512 in Icarus at every
-   setting tried. This stays open: a tighter charge tolerance for the
-   transient (chgtol 1e-16) is the next attempt, at about twice the run time.
+   tt but never at ss_cold and ff_hot in the first cut. Inside the channel at
+   ss_cold count[7] rose at clock 78 and then toggled every 128 clocks, and at
+   ff_hot the synchroniser's output fell at falling clock edges while its
+   clear stayed high. The gate netlist counts correctly in Icarus, and the
+   controller alone, as the same kit cells, counted correctly at tt and
+   ss_cold. With the core drawn and the enable fix in place, the same bench
+   released at tt only after about 770 clocks (780.5 us), again a miscount.
+   The attempts:
+
+   - a 0.2 us step limit (0.5 us miscounted after 16 clocks), first cut;
+   - the default sparse solver rather than KLU, first cut;
+   - the flops on the clock pin with no clock buffer, first cut;
+   - 0.5 ns clock edges at the pin instead of 5 ns, through the same 1 kOhm:
+     the output is released at 528.5 us at tt and 527.5 us at ff_hot, with
+     514 clocks from bias_ok at ff_hot, but at 496.5 us at ss_cold, about 32
+     clocks early. The 0.5 ns edges are kept.
+
+   The channel bench now prints the clock count from bias_ok to release as
+   its own row (release_count, 513 to 515), which stays open at ss_cold. Each
+   run of the channel bench takes 31 to 36 minutes on one core with the core
+   extracted, so the whole sign-off takes about 40 minutes on 8 cores, more
+   than the 30 minutes aimed at.

@@ -148,7 +148,9 @@ drawn. Every fix is in the circuits and benches listed in the last column.
    * - R16
      - The whole channel never released at ss_cold and ff_hot.
      - blocking
-     - RELEASE_FIX
+     - Open at ss_cold. 0.5 ns clock edges at the pin release the output
+       correctly at tt and ff_hot; at ss_cold it is released about 32 clocks
+       early. The attempts are in the design notes.
      - channel_mid row at every corner; release_count row (channel bench).
    * - R17
      - Noise had 3.4% of margin before the core was drawn.

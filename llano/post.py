@@ -162,9 +162,34 @@ def noise(folder):
         emit(f"noise_{block}_pa", volts / f0["peak"] * 1e12)
 
 
+def rising_edges(time, wave, level):
+    below = wave < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level[index] - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def release_clocks(time, clock, bias_ok, release, half):
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(bias_ok))):
+        raise measure.MeasureError("channel: clock or bias_ok not finite")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("channel: time not increasing")
+
+    # bias_ok low clears the synchroniser, so count from its last rise
+    rises = rising_edges(time, bias_ok, half)
+    rises = rises[rises < release]
+    if rises.size == 0:
+        raise measure.MeasureError("channel: bias_ok never rose before the release")
+    start = rises[-1]
+    edges = rising_edges(time, clock, half)
+    if edges.size < 2 or edges[0] > start:
+        raise measure.MeasureError("channel: no clock before bias_ok rose")
+    return int(np.count_nonzero((edges > start) & (edges <= release)))
+
+
 def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
-    _, data = read(folder, "channel.dat", 4)
-    time, out, clamp, vdd = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    _, data = read(folder, "channel.dat", 6)
+    time, out, clamp, vdd, clock, bias_ok = (data[:, k] for k in range(6))
     half = vdd / 2
     released = np.nonzero(clamp < half)[0]
     if released.size == 0 or released[0] == 0:
@@ -173,6 +198,7 @@ def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
     if np.any(clamp[released[0]:] > half[released[0]:]):
         raise measure.MeasureError("channel: the clamp came back after release")
     emit("release_us", release * 1e6)
+    print(f"release_clocks = {release_clocks(time, clock, bias_ok, release, half)}")
 
     before = (time > release - 2e-6) & (time < release)
     after = (time > release) & (time < release + 2e-6)

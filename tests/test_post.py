@@ -107,10 +107,23 @@ def test_garbled_file_fails(tmp_path):
         post.ac(tmp_path)
 
 
+CHANNEL_HEADER = ["time", "out", "clamp", "vdd", "clk", "bias_ok"]
+
+
+def clock(time, period=1e-6, delay=0.5e-6, edge=5e-9):
+    phase = np.mod(time - delay, period)
+    ramp = np.clip(phase / edge, 0, 1) * np.clip((period / 2 + edge - phase) / edge, 0, 1)
+    return np.where(time < delay, 0.0, 1.8 * ramp)
+
+
+def channel_rows(time, out, clamp, bias_ok):
+    return np.column_stack([time, out, clamp, np.full_like(time, 1.8), clock(time), bias_ok])
+
+
 def test_channel_needs_a_release(tmp_path):
     time = np.linspace(0, 820e-6, 2000)
-    rows = np.column_stack([time, np.full_like(time, 0.9), np.full_like(time, 1.8), np.full_like(time, 1.8)])
-    write(tmp_path, "channel.dat", ["time", "out", "clamp", "vdd"], rows)
+    rows = channel_rows(time, np.full_like(time, 0.9), np.full_like(time, 1.8), np.full_like(time, 1.8))
+    write(tmp_path, "channel.dat", CHANNEL_HEADER, rows)
     with pytest.raises(measure.MeasureError):
         post.channel(tmp_path)
 
@@ -119,13 +132,14 @@ def test_channel_transimpedance_and_level(tmp_path, capsys):
     time = np.linspace(0, 820e-6, 40000)
     clamp = np.where(time < 530e-6, 1.8, 0.0)
     out = 0.9 + 0.02 + np.where(time > 530e-6, 5e6 * 10e-9 * np.sin(2 * math.pi * 20e3 * time), 0.0)
-    rows = np.column_stack([time, out, clamp, np.full_like(time, 1.8)])
-    write(tmp_path, "channel.dat", ["time", "out", "clamp", "vdd"], rows)
+    bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
+    write(tmp_path, "channel.dat", CHANNEL_HEADER, channel_rows(time, out, clamp, bias_ok))
     post.channel(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["zt_mohm"]) == pytest.approx(5.0, rel=0.01)
     assert float(lines["mid_error_mv"]) == pytest.approx(20.0, abs=0.5)
     assert float(lines["release_us"]) == pytest.approx(530.0, abs=0.1)
+    assert lines["release_clocks"] == "514"
 
 
 def test_core_centre_frequency_and_q(tmp_path, capsys):
@@ -258,3 +272,54 @@ def test_startup_without_release_fails(tmp_path):
     write_startup(tmp_path, rows, startup_rows())
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
+
+
+def edge_times(start, stop):
+    # samples on both sides of every clock edge, as the simulator's steps are
+    edges = np.arange(0.5e-6, stop, 0.5e-6)
+    return np.unique(np.concatenate([np.linspace(start, stop, 8001), edges - 1e-9, edges + 2.5e-9, edges + 6e-9]))
+
+
+@pytest.mark.parametrize("ok_at", [12.3e-6, 12.55e-6, 13.2e-6])
+def test_release_clocks_known_answer(ok_at):
+    time = edge_times(0, 560e-6)
+    bias_ok = np.where(time < ok_at, 0.0, 1.8)
+    first = math.ceil((ok_at - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6
+    release = first + 513e-6 + 20e-9
+    half = np.full_like(time, 0.9)
+    assert post.release_clocks(time, clock(time), bias_ok, release, half) == 514
+
+
+def test_release_clocks_from_the_last_rise(tmp_path):
+    time = edge_times(0, 560e-6)
+    bias_ok = np.where((time < 10.2e-6) | ((time > 11.7e-6) & (time < 12.3e-6)), 0.0, 1.8)
+    half = np.full_like(time, 0.9)
+    assert post.release_clocks(time, clock(time), bias_ok, 525.52e-6, half) == 514
+
+
+def test_release_clocks_needs_bias_ok(tmp_path):
+    time = edge_times(0, 560e-6)
+    half = np.full_like(time, 0.9)
+    with pytest.raises(measure.MeasureError):
+        post.release_clocks(time, clock(time), np.zeros_like(time), 525.52e-6, half)
+
+
+def test_release_clocks_needs_a_clock(tmp_path):
+    time = edge_times(0, 560e-6)
+    half = np.full_like(time, 0.9)
+    bias_ok = np.where(time < 12.3e-6, 0.0, 1.8)
+    with pytest.raises(measure.MeasureError):
+        post.release_clocks(time, np.full_like(time, 1.8), bias_ok, 525.52e-6, half)
+    garbled = clock(time)
+    garbled[1000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        post.release_clocks(time, garbled, bias_ok, 525.52e-6, half)
+
+
+def test_channel_without_clock_columns_fails(tmp_path):
+    time = np.linspace(0, 820e-6, 2000)
+    clamp = np.where(time < 530e-6, 1.8, 0.0)
+    rows = np.column_stack([time, np.full_like(time, 0.9), clamp, np.full_like(time, 1.8)])
+    write(tmp_path, "channel.dat", ["time", "out", "clamp", "vdd"], rows)
+    with pytest.raises(measure.MeasureError):
+        post.channel(tmp_path)
