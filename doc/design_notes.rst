@@ -121,7 +121,11 @@ Second stable state of the lossless section
    voltages become the initial guesses of the operating point. The state
    itself stays in the design; the circuit has no path that pulls it back
    once it is entered, so a disturbance that drives c2 down to n2 holds the
-   filter until the next enable. See the review table.
+   filter until the next enable. See the review table. One crossing still
+   falls into the second state: the fullscale bench at ff, 1.7 V, 70 C with
+   high passives reaches it from the guesses of its own release transient,
+   whose last point is the intended state (crossings record, the one run
+   marked miss).
 
 Lossy state above I_q after release
    With the reference diode xm_q at exactly twice the loop width, y1 settled
