@@ -271,7 +271,12 @@ at 20 kHz on 100 nA of background, with a 1 MHz clock of 0.5 ns edges through
      - 528.5
      - 496.5
      - 527.5
-     - 513 to 515 clocks after bias_ok
+     -
+   * - rising clock edges from bias_ok to release
+     - 514
+     - 482
+     - 514
+     - 513 to 515
    * - transimpedance at 20 kHz, MOhm
      - 4.59
      - 4.61
