@@ -331,5 +331,5 @@ Release at the slow and fast corners
    The channel bench now prints the clock count from bias_ok to release as
    its own row (release_count, 513 to 515), which stays open at ss_cold. Each
    run of the channel bench takes 31 to 36 minutes on one core with the core
-   extracted, so the whole sign-off takes about 40 minutes on 8 cores, more
+   extracted, so the whole sign-off takes about 35 minutes on 8 cores, more
    than the 30 minutes aimed at.
