@@ -16,7 +16,7 @@ llano-shaper is a current-mode bandpass shaper for the photodiode channel of an 
 
 ## Results
 
-The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `signoff run signoff/lbp_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and its own row on the extracted netlist. In the channel's configuration the core is simulated from that extraction (capacitance only) and the other blocks from their schematics, with estimated junction and wire loads. The figures below are from `signoff sim` runs of the project's benches on that netlist, at the corners named (tt; ss_cold: ss, 1.7 V, 0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low). `signoff run` in CI runs the same benches.
+The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `signoff run signoff/lbp_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and its own row on the extracted netlist. In the channel's configuration the core is simulated from that extraction (capacitance only) and the other blocks from their schematics, with estimated junction and wire loads. The figures below are from `signoff run` of the project's benches on that netlist, at the corners named (tt; ss_cold: ss, 1.7 V, 0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low).
 
 | Block | Row | Figure, worst over corners | Limit | Bench, corners |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `sign
 | qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners |
 | qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners |
 
-The figures are those of a clean-clone run of `.ci/run` (`make test`), which took 35 minutes on 8 cores, most of it the three channel runs. At ss_cold the transistor-level controller miscounts inside the whole channel and releases the output early; the output level after release still meets its row there.
+That run was a clean-clone run of `.ci/run` (`make test`), which took 35 minutes on 8 cores, most of it the three channel runs. At ss_cold the transistor-level controller miscounts inside the whole channel and releases the output early; the output level after release still meets its row there.
 
 The stretch goals are not met: THD is -37.3 dBc against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
 
