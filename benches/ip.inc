@@ -11,10 +11,9 @@ iph pd 0 dc 100n sin(100n 10n 20k)
 xdut vdd 0 pd ib out clk en qsel1 qsel0 ready llano_shaper
 cload out 0 5p
 
-* clock 1 MHz and pins through 1 kohm; the clock has 0.5 ns edges, since with 5 ns edges the
-* transistor-level counter miscounted at tt
-vclk clk_s 0 pulse(0 {vdd} 0.5u 0.5n 0.5n 0.4995u 1u)
-rclk clk_s clk 1k
+.include $ROOT/benches/clock.inc
+
+* pins through 1 kOhm
 ven en_s 0 pwl(0 0 5u 0 5.005u {vdd})
 ren en_s en 1k
 vq1 q1_s 0 {vdd}

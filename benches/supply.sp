@@ -5,9 +5,9 @@ supply: current from vdd of the released channel and its clocked controller, I_B
 .include $ROOT/benches/released.inc
 iph pd 0 dc {iback} sin({iback} 10n 20k)
 
+.include $ROOT/benches/clock.inc
+
 * the controller runs from the same supply; its outputs see the wire load of the analog pins
-vclk clk_s 0 pulse(0 {vdd} 0.5u 0.5n 0.5n 0.4995u 1u)
-rclk clk_s clk 1k
 rq1 hi_s qsel1 1k
 rq0 lo_s qsel0 1k
 xctrl vdd 0 clk en bias_ok qsel1 qsel0 c_bias_en c_rst c_rst_b c_clamp c_clamp_b c_byp c_byp_b

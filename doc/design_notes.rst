@@ -283,7 +283,8 @@ Miscount at transistor level
    when the transient's largest step was 0.5 us. The kit cells' internal nodes
    hold femtofarads, and with long steps between clock edges a flop settled on
    the wrong side of an edge. The channel and supply benches limit the step to
-   0.2 us and use the default sparse solver; with KLU the same run miscounted.
+   0.2 us. With KLU the same run miscounted; see "Release at the slow and fast
+   corners" for the step control that cured both.
 
 Clock buffer
    A clock buffer inserted at synthesis, meant to sharpen the clock edge from
@@ -329,7 +330,30 @@ Release at the slow and fast corners
      clocks early. The 0.5 ns edges are kept.
 
    The channel bench now prints the clock count from bias_ok to release as
-   its own row (release_count, 513 to 515), which stays open at ss_cold. Each
-   run of the channel bench takes 31 to 36 minutes on one core with the core
-   extracted, so the whole sign-off takes about 35 minutes on 8 cores, more
-   than the 30 minutes aimed at.
+   its own row (release_count, 513 to 515).
+
+   Cause. With the counter's bits and one flop's internal nodes saved, the
+   ss_cold run went from 14 to 31 at clock 482 instead of 15. count[4]
+   rose about 2 ns after the clock edge, after its next-state input had
+   changed, as if its master latch were still open. ngspice had taken the
+   clock edge in steps of 50, 100 and 200 ps and the flops' switching in
+   steps of 160 to 250 ps, and the count outputs rang by 45 mV for more
+   than 100 ns afterwards, the trapezoidal rule's ringing after an
+   under-resolved step. Static timing of the same gate netlist in OpenSTA
+   gives a hold slack between flops of at least 0.69 ns with the kit's ss
+   library (-40 C, 1.60 V), 0.33 ns at tt and 0.22 ns at ff (100 C, 1.95 V),
+   so the netlist itself has no race. Further attempts:
+
+   - a tighter truncation error (trtol 1 for 7): 514 clocks at ss_cold, but
+     49 minutes for one run;
+   - breakpoints every 0.25 ns for 3 ns after each rising edge, with the
+     default solver: 514 clocks at all three corners, 53 minutes a run; the
+     same with gear integration, or with KLU (32 minutes), 514 at ss_cold.
+
+   Fix. benches/clock.inc puts five breakpoints after each rising clock edge
+   (0.25, 0.75, 1, 1.5 and 2 ns). At each, ngspice restarts at first order
+   with a step of a tenth of the gap, so the flops switch in steps of 25 to
+   100 ps. The channel bench uses KLU, which with the breakpoints counts as
+   the default solver does, and ends at 750 us, two tone periods after the
+   release has settled. One run takes about 24 minutes at ss_cold with seven
+   others on the machine.

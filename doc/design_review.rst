@@ -148,9 +148,11 @@ drawn. Every fix is in the circuits and benches listed in the last column.
    * - R16
      - The whole channel never released at ss_cold and ff_hot.
      - blocking
-     - Open at ss_cold. 0.5 ns clock edges at the pin release the output
-       correctly at tt and ff_hot; at ss_cold it is released about 32 clocks
-       early. The attempts are in the design notes.
+     - The miscounts came from ngspice's step control through the clock
+       edges, not from the circuit. The benches clock the controller with
+       0.5 ns edges and five step breakpoints after each rising edge; the
+       output is released after 514 clocks at every corner. The attempts
+       are in the design notes.
      - channel_mid row at every corner; release_count row (channel bench).
    * - R17
      - Noise had 3.4% of margin before the core was drawn.

@@ -210,6 +210,8 @@ def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
     emit("enable_error_mv", np.max(np.abs(out[early] - half[early])) * 1e3)
 
     settle = release + 100e-6
+    if time[-1] - settle < 2 / f - 1e-9:
+        raise measure.MeasureError("channel: less than two tone periods after the release settled")
     tail = time >= settle
     late = measure.harmonics(time[tail], out[tail], f)
     emit("zt_mohm", late["amplitudes"][0] / (tone_pp / 2) / 1e6)

@@ -129,7 +129,7 @@ def test_channel_needs_a_release(tmp_path):
 
 
 def test_channel_transimpedance_and_level(tmp_path, capsys):
-    time = np.linspace(0, 820e-6, 40000)
+    time = np.linspace(0, 750e-6, 40000)
     clamp = np.where(time < 530e-6, 1.8, 0.0)
     out = 0.9 + 0.02 + np.where(time > 530e-6, 5e6 * 10e-9 * np.sin(2 * math.pi * 20e3 * time), 0.0)
     bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
@@ -140,6 +140,16 @@ def test_channel_transimpedance_and_level(tmp_path, capsys):
     assert float(lines["mid_error_mv"]) == pytest.approx(20.0, abs=0.5)
     assert float(lines["release_us"]) == pytest.approx(530.0, abs=0.1)
     assert lines["release_clocks"] == "514"
+
+
+def test_channel_needs_two_periods_after_settling(tmp_path):
+    time = np.linspace(0, 720e-6, 40000)
+    clamp = np.where(time < 530e-6, 1.8, 0.0)
+    out = 0.9 + np.where(time > 530e-6, 5e6 * 10e-9 * np.sin(2 * math.pi * 20e3 * time), 0.0)
+    bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
+    write(tmp_path, "channel.dat", CHANNEL_HEADER, channel_rows(time, out, clamp, bias_ok))
+    with pytest.raises(measure.MeasureError):
+        post.channel(tmp_path)
 
 
 def test_core_centre_frequency_and_q(tmp_path, capsys):
