@@ -269,27 +269,27 @@ at 20 kHz on 100 nA of background, with a 1 MHz clock of 0.5 ns edges through
      - Limit
    * - release, us
      - 528.5
-     - 496.5
+     - 528.5
      - 527.5
      -
    * - rising clock edges from bias_ok to release
      - 514
-     - 482
+     - 514
      - 514
      - 513 to 515
    * - transimpedance at 20 kHz, MOhm
-     - 4.59
-     - 4.61
+     - 4.58
+     - 4.62
      - 4.44
      - 4 to 6 at tt
    * - output after release, less half the supply, mV
-     - 11.3
+     - 11.2
      - 5.5
-     - 14.4
+     - 14.3
      - -100 to 100
    * - transimpedance over the first two periods, MOhm
      - 4.40
-     - 4.12
+     - 4.36
      - 4.29
      - 4 to 6 at tt
    * - largest error over the first 50 us after enable, mV
@@ -298,9 +298,8 @@ at 20 kHz on 100 nA of background, with a 1 MHz clock of 0.5 ns edges through
      - 16.0
      -
 
-At ss_cold the transistor-level controller inside the whole channel releases
-the output about 32 clocks early, which is open (see the design notes). The
-gate netlist counts correctly in Icarus.
+The bench places step breakpoints in the 2 ns after each rising clock edge,
+without which ngspice miscounted the kit cells' counter (see the design notes).
 
 .. image:: channel.png
 

@@ -355,5 +355,6 @@ Release at the slow and fast corners
    with a step of a tenth of the gap, so the flops switch in steps of 25 to
    100 ps. The channel bench uses KLU, which with the breakpoints counts as
    the default solver does, and ends at 750 us, two tone periods after the
-   release has settled. One run takes about 24 minutes at ss_cold with seven
-   others on the machine.
+   release has settled. In a clean-clone run of .ci/run on 8 cores the three
+   channel runs took about 24 minutes and the whole sign-off 26 minutes, and
+   the output was released after 514 clocks at every corner.

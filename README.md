@@ -30,9 +30,9 @@ The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `sign
 | channel | dynamic range | 49.8 dB | 49 dB at least | noise, tt |
 | channel | passband gain over 20 to 160 nA background | 0.02 dB | 1 dB at most | background, three corners |
 | channel | supply current, I_B excluded | 20.6 uA | 50 uA at most | supply, tt |
-| channel | passband transimpedance after release | 4.59 MOhm | 4 to 6 MOhm | channel, tt |
-| channel | output level after release, less half the supply | 14.4 mV | -100 to 100 mV | channel, three corners |
-| channel | rising clock edges from bias_ok to release | 514 at tt and ff_hot; 482 at ss_cold (open) | 513 to 515 (own row) | channel, three corners |
+| channel | passband transimpedance after release | 4.58 MOhm | 4 to 6 MOhm | channel, tt |
+| channel | output level after release, less half the supply | 14.3 mV | -100 to 100 mV | channel, three corners |
+| channel | rising clock edges from bias_ok to release | 514 at every corner | 513 to 515 (own row) | channel, three corners |
 | channel | class-A margin, full scale at f0, Q = 2 and 4 | 20.3 % | 10 % at least (own row) | fullscale, three corners |
 | channel | clamped output from enable to release, less half the supply | 26.8 mV | 50 mV at most (own row) | startup, three corners |
 | channel | y1 after release, from I_q | 2.1 % | 5 % at most (own row) | startup, three corners |
@@ -44,7 +44,7 @@ The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `sign
 | qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners |
 | qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners |
 
-That run was a clean-clone run of `.ci/run` (`make test`), which took 35 minutes on 8 cores, most of it the three channel runs. At ss_cold the transistor-level controller miscounts inside the whole channel and releases the output early; the output level after release still meets its row there.
+That run was a clean-clone run of `.ci/run` (`make test`), which took 26 minutes on 8 cores, most of it the three channel runs.
 
 The stretch goals are not met: THD is -37.3 dBc against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
 
