@@ -18,33 +18,33 @@ llano-shaper is a current-mode bandpass shaper for the photodiode channel of an 
 
 The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `signoff run signoff/lbp_core.toml`: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and its own row on the extracted netlist. In the channel's configuration the core is simulated from that extraction (capacitance only) and the other blocks from their schematics, with estimated junction and wire loads. The figures below are from `signoff run` of the project's benches on that netlist, at the corners named (tt; ss_cold: ss, 1.7 V, 0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low).
 
-| Block | Row | Figure, worst over corners | Limit | Bench, corners |
-|---|---|---|---|---|
-| channel | f0 at I_B = 40 nA | 19.15 kHz to 19.78 kHz | 14 to 26 kHz | ac, three corners |
-| channel | f0 over 30 mismatch samples | 16.79 kHz to 22.79 kHz | 14 to 26 kHz | ac, tt |
-| channel | f0(60 nA) / f0(20 nA) | 2.834 to 2.871 | 2.7 to 3.3 | tune, three corners |
-| channel | Q at the nominal setting | 1.98 to 2.02 | 1.6 to 2.4 | ac, three corners |
-| channel | Q over 30 mismatch samples | 1.88 to 2.19 | 1.6 to 2.4 | ac, tt |
-| channel | THD, 120 nA p-p at 10 kHz on 100 nA | -37.3 dBc | -34 dBc at most | thd, three corners |
-| channel | input-referred noise, 1 to 100 kHz | 137.3 pA | 150 pA at most | noise, tt |
-| channel | dynamic range | 49.8 dB | 49 dB at least | noise, tt |
-| channel | passband gain over 20 to 160 nA background | 0.02 dB | 1 dB at most | background, three corners |
-| channel | supply current, I_B excluded | 20.6 uA | 50 uA at most | supply, tt |
-| channel | passband transimpedance after release | 4.58 MOhm | 4 to 6 MOhm | channel, tt |
-| channel | output level after release, less half the supply | 14.3 mV | -100 to 100 mV | channel, three corners |
-| channel | rising clock edges from bias_ok to release | 514 at every corner | 513 to 515 (own row) | channel, three corners |
-| channel | class-A margin, full scale at f0, Q = 2 and 4 | 20.3 % | 10 % at least (own row) | fullscale, three corners |
-| channel | clamped output from enable to release, less half the supply | 26.8 mV | 50 mV at most (own row) | startup, three corners |
-| channel | y1 after release, from I_q | 2.1 % | 5 % at most (own row) | startup, three corners |
-| channel | net charge current into C2 after release, over y2 | 0.04 % | 5 % at most (own row) | startup, three corners |
-| lbp_core | f0 of the core alone | 19.51 kHz to 19.92 kHz | 14 to 26 kHz | core, three corners |
-| tia_out | phase margin, released and clamped | 68.6 deg | 55 deg at least | tia_loop, three corners |
-| tia_out | clamped level with 5 mV of offset | 24.4 mV | 50 mV at most (own row) | clamp, three corners |
-| rgc_input | phase margin of the input loop | 80.5 deg | 55 deg at least | rgc_loop, three corners |
-| qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners |
-| qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners |
+| Block | Row | Figure, worst over corners | Limit | Bench, corners | Netlist |
+|---|---|---|---|---|---|
+| channel | f0 at I_B = 40 nA | 19.15 kHz to 19.78 kHz | 14 to 26 kHz | ac, three corners | core extracted |
+| channel | f0 over 30 mismatch samples | 16.79 kHz to 22.79 kHz | 14 to 26 kHz | ac, tt | core extracted |
+| channel | f0(60 nA) / f0(20 nA) | 2.834 to 2.871 | 2.7 to 3.3 | tune, three corners | core extracted |
+| channel | Q at the nominal setting | 1.98 to 2.02 | 1.6 to 2.4 | ac, three corners | core extracted |
+| channel | Q over 30 mismatch samples | 1.88 to 2.19 | 1.6 to 2.4 | ac, tt | core extracted |
+| channel | THD, 120 nA p-p at 10 kHz on 100 nA | -37.3 dBc | -34 dBc at most | thd, three corners | core extracted |
+| channel | input-referred noise, 1 to 100 kHz | 137.3 pA | 150 pA at most | noise, tt | core extracted |
+| channel | dynamic range | 49.8 dB | 49 dB at least | noise, tt | core extracted |
+| channel | passband gain over 20 to 160 nA background | 0.02 dB | 1 dB at most | background, three corners | core extracted |
+| channel | supply current, I_B excluded | 20.6 uA | 50 uA at most | supply, tt | core extracted |
+| channel | passband transimpedance after release | 4.58 MOhm | 4 to 6 MOhm | channel, tt | core extracted |
+| channel | output level after release, less half the supply | 14.3 mV | -100 to 100 mV | channel, three corners | core extracted |
+| channel | rising clock edges from bias_ok to release | 514 at every corner | 513 to 515 (own row) | channel, three corners | core extracted |
+| channel | class-A margin, full scale at f0, Q = 2 and 4 | 20.3 % | 10 % at least (own row) | fullscale, three corners | core extracted |
+| channel | clamped output from enable to release, less half the supply | 26.8 mV | 50 mV at most (own row) | startup, three corners | core extracted |
+| channel | y1 after release, from I_q | 2.1 % | 5 % at most (own row) | startup, three corners | core extracted |
+| channel | net charge current into C2 after release, over y2 | 0.04 % | 5 % at most (own row) | startup, three corners | core extracted |
+| lbp_core | f0 of the core alone | 19.51 kHz to 19.92 kHz | 14 to 26 kHz | core, three corners | core extracted |
+| tia_out | phase margin, released and clamped | 68.6 deg | 55 deg at least | tia_loop, three corners | schematic |
+| tia_out | clamped level with 5 mV of offset | 24.4 mV | 50 mV at most (own row) | clamp, three corners | schematic |
+| rgc_input | phase margin of the input loop | 80.5 deg | 55 deg at least | rgc_loop, three corners | schematic |
+| qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners | schematic |
+| qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners | core extracted |
 
-That run was a clean-clone run of `.ci/run` (`make test`), which took 26 minutes on 8 cores, most of it the three channel runs.
+That run was a clean-clone run of `.ci/run` (`make test`) at commit 6973f67, which took 26 minutes on 8 cores, most of it the three channel runs. "core extracted" marks figures from the whole channel (or the core alone) with the core from its layout and the other blocks from their schematics; "schematic" marks block benches that hold no part of the core.
 
 The stretch goals are not met: THD is -37.3 dBc against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
 
