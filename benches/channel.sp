@@ -1,6 +1,6 @@
 channel: whole IP with its controller, enable, release and a 20 kHz tone
 .option num_threads=1
-* KLU halves the run time here; with the edge breakpoints it counts as the default solver does
+* KLU takes about 40% off the run time; with the edge breakpoints it counts as the default solver does
 .option klu
 .include $ROOT/benches/ip.inc
 
