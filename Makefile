@@ -8,12 +8,12 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing ctrl layout channel mismatch crossings plots test clean
+.PHONY: all venv tables sizing ctrl model layout channel mismatch crossings plots test clean
 
 CORNER ?= tt
 JOBS ?= 4
 
-all: tables ctrl layout
+all: tables ctrl model layout
 
 venv: $(VENV)/done
 
@@ -41,6 +41,12 @@ ctrl: $(BUILD)/ctrl/llano_ctrl.spice
 $(BUILD)/ctrl/llano_ctrl.spice: rtl/llano_ctrl.sv rtl/synth.tcl rtl/spice_netlist.py $(VENV)/done
 	yosys -q -c rtl/synth.tcl
 	$(PYTHON) rtl/spice_netlist.py
+
+model: $(BUILD)/model/llano_shaper.osdi
+
+$(BUILD)/model/llano_shaper.osdi: model/llano_shaper.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 layout: $(BUILD)/layout/lbp_core.gds
 

@@ -63,11 +63,12 @@ def magnitude_at(freq, mag, f):
     return float(np.exp(np.interp(np.log(f), np.log(freq), np.log(np.abs(mag)))))
 
 
-def harmonics(time, value, f, count=5, periods=None):
-    """Amplitudes of the fundamental and its harmonics over whole periods at the end of a record.
+def phasors(time, value, f, count=5, periods=None):
+    """DC and the complex amplitudes of a fundamental and its harmonics over whole periods at the
+    end of a record, each as c with value = dc + sum of Re(c_k exp(j k 2 pi f t)).
 
-    Fits DC plus count harmonics by least squares on an even resampling, so an uneven
-    simulator time step does not bias the result.
+    Fits by least squares on an even resampling, so an uneven simulator time step does not bias
+    the result.
     """
     time, value = _checked(time, value, "harmonics")
     span = time[-1] - time[0]
@@ -85,8 +86,13 @@ def harmonics(time, value, f, count=5, periods=None):
     for k in range(1, count + 1):
         columns += [np.cos(k * phase), np.sin(k * phase)]
     fit, *_ = np.linalg.lstsq(np.stack(columns, axis=1), sampled, rcond=None)
-    amps = np.hypot(fit[1::2], fit[2::2])
-    return {"dc": float(fit[0]), "amplitudes": amps}
+    return float(fit[0]), fit[1::2] - 1j * fit[2::2]
+
+
+def harmonics(time, value, f, count=5, periods=None):
+    """Amplitudes of the fundamental and its harmonics over whole periods at the end of a record."""
+    dc, complex_amplitudes = phasors(time, value, f, count, periods)
+    return {"dc": dc, "amplitudes": np.abs(complex_amplitudes)}
 
 
 def thd_dbc(time, value, f, count=5, periods=None):
@@ -95,6 +101,26 @@ def thd_dbc(time, value, f, count=5, periods=None):
     if amps[0] <= 0:
         raise MeasureError("thd: no fundamental")
     return 20 * math.log10(math.sqrt(float(np.sum(amps[1:] ** 2))) / amps[0])
+
+
+def intermodulation_dbc(time, value, base, tones, count=20, periods=None):
+    """Largest line of a multitone record that is not a tone, over the largest tone, in dB.
+
+    Every tone is a multiple of base, so every product falls on a multiple of base too; lines up
+    to count times base are read, and products that coincide with a tone are not separable.
+    """
+    tones = sorted(set(tones))
+    if not tones or tones[0] < 1 or tones[-1] > count:
+        raise MeasureError("intermodulation: tones must be harmonics 1 to count of the base")
+    if len(tones) == count:
+        raise MeasureError("intermodulation: no line left between the tones")
+    _, lines = phasors(time, value, base, count, periods)
+    level = np.abs(lines)
+    carrier = max(level[k - 1] for k in tones)
+    if carrier <= 0:
+        raise MeasureError("intermodulation: no tone")
+    product = max(level[k - 1] for k in range(1, count + 1) if k not in tones)
+    return 20 * math.log10(max(product, 1e-300) / carrier)
 
 
 def integrated_noise(freq, density, low=1e3, high=100e3):

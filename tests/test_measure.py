@@ -117,3 +117,44 @@ def test_dynamic_range():
     assert measure.dynamic_range_db(150e-12) == pytest.approx(49.03, abs=0.01)
     with pytest.raises(measure.MeasureError):
         measure.dynamic_range_db(0.0)
+
+
+def test_phasors_known_amplitude_and_sign():
+    f = 10e3
+    t = uneven_time(5 / f, 20000)
+    y = 0.5 + 0.2 * np.cos(2 * math.pi * f * t + 0.3) - 0.01 * np.sin(4 * math.pi * f * t)
+    dc, lines = measure.phasors(t, y, f, 3)
+    assert dc == pytest.approx(0.5, abs=1e-5)
+    assert lines[0] == pytest.approx(0.2 * np.exp(0.3j), abs=1e-5)
+    assert lines[1] == pytest.approx(0.01j, abs=1e-5)
+    assert abs(lines[2]) < 1e-5
+
+
+def multitone(levels, base=10e3, periods=4, points=40000):
+    t = uneven_time(periods / base, points)
+    y = 0.9 + sum(level * np.sin(2 * math.pi * k * base * t + 0.1 * k) for k, level in levels.items())
+    return t, y
+
+
+def test_intermodulation_known_product():
+    levels = {1: 0.05, 2: 0.1, 4: 0.04, 8: 0.01, 3: 1e-4, 6: 3e-5}
+    t, y = multitone(levels)
+    result = measure.intermodulation_dbc(t, y, 10e3, (1, 2, 4, 8))
+    assert result == pytest.approx(20 * math.log10(1e-4 / 0.1), abs=0.01)
+
+
+def test_intermodulation_largest_product_in_either_order():
+    first = multitone({1: 0.1, 2: 0.1, 4: 0.1, 8: 0.1, 3: 1e-3, 5: 1e-4})
+    second = multitone({1: 0.1, 2: 0.1, 4: 0.1, 8: 0.1, 3: 1e-4, 5: 1e-3})
+    for t, y in (first, second):
+        assert measure.intermodulation_dbc(t, y, 10e3, (1, 2, 4, 8)) == pytest.approx(-40, abs=0.01)
+
+
+def test_intermodulation_bad_input_fails():
+    t, y = multitone({1: 0.1, 2: 0.1})
+    with pytest.raises(measure.MeasureError):
+        measure.intermodulation_dbc(t, y, 10e3, (1, 2, 40))
+    with pytest.raises(measure.MeasureError):
+        measure.intermodulation_dbc(t, y, 10e3, ())
+    with pytest.raises(measure.MeasureError):
+        measure.intermodulation_dbc(t[:100], y[:100], 10e3, (1, 2))
