@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing ctrl model layout channel mismatch crossings plots test clean
+.PHONY: all venv tables sizing ctrl model logic layout channel mismatch crossings plots test clean
 
 CORNER ?= tt
 JOBS ?= 4
@@ -47,6 +47,11 @@ model: $(BUILD)/model/llano_shaper.osdi
 $(BUILD)/model/llano_shaper.osdi: model/llano_shaper.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# controller bench and reset test, on the RTL and the gate netlist
+logic: ctrl
+	python3 tb/run.py tb
+	python3 tb/run.py reset
 
 layout: $(BUILD)/layout/lbp_core.gds
 
