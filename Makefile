@@ -73,7 +73,7 @@ crossings: all
 	$(PYTHON) -m llano.crossings --jobs $(JOBS)
 
 plots: all
-	$(PYTHON) doc/plots.py
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

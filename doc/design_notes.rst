@@ -274,6 +274,38 @@ Extracted capacitance of the integrators
    plate. The extracted core runs 2.6% below the schematic in f0 (19.7 kHz
    against 20.2 kHz in the core bench at tt), well inside the row.
 
+Model
+-----
+
+Bandpass alone against the transistors
+   A model of the bandpass alone, with f0, Q and the peak taken from the
+   ac bench's -3 dB edges, was 0.61 dB high at 40 kHz at tt and 0.88 dB at
+   ss_cold, inside the model_agreement row but with little margin. The output
+   stage's pole (R_f with its capacitor, 66 kHz to 104 kHz over the corners)
+   is missing from it, and the edges then read a lower f0 than the bandpass
+   has. The model now carries the pole, and the bench fits f0, Q, the peak and
+   the pole together to the ac sweep from 2 kHz to 200 kHz. The errors at 10
+   and 40 kHz fell below 0.01 dB at every corner, and the fit's largest error
+   over the band is 0.21 dB to 0.26 dB.
+
+Distortion terms
+   The thd bench's second and third harmonics are not in phase with a
+   polynomial of the input current: the second harmonic stands about 120 deg
+   from it at every corner, which is the input mirror's pole moving with the
+   current (see Distortion from the input mirror's bandwidth). The model adds
+   a time derivative of the square and of the cube beside each power, which
+   the two harmonics fit exactly. On the four-tone record at tt (model bench,
+   core extracted) the model gives the largest product within 0.3 dB of the
+   transistors (-61.1 dBc against -61.4 dBc) and the lines at 50, 70, 90, 100,
+   120 and 160 kHz within 3 dB.
+   It misses the lines at 30 kHz and 60 kHz by 17 dB and 19 dB. Each of them
+   is a sum and a difference product (10 + 20 and 40 - 10, 20 + 40 and 80 -
+   20) of opposite sign, which cancel in any function of the present input
+   current and its derivative. The transistors' distortion depends on the
+   input's past over the mirror's time constant, which a single tone can't
+   tell apart from these terms. This limit is stated with the record and
+   has not been fixed.
+
 Controller
 ----------
 

@@ -51,13 +51,15 @@ drawn. Every fix is in the circuits and benches listed in the last column.
      - serious
      - Three phases: precharge for 256 clocks, 192 clocks at the Q = 0.5
        damping, 64 clocks at the selected Q, release at clock 512.
-     - channel bench (release_step_mv, zt_release_mohm).
+     - channel bench (release_step_mv, zt_release_mohm); controller bench
+       checks each phase boundary (logic_bench row).
    * - R6
      - Enable high during power-up left the controller unreset.
      - serious
      - qbias_bank gives bias_ok once I_B flows; the controller clears
        asynchronously on en low or bias_ok low.
-     - channel bench starts with en low; the reset test is not built yet.
+     - reset test with en high and bias_ok low at power-up (logic_reset
+       row); the controller bench's power-up case (logic_bench row).
    * - R7
      - Nothing drove the output in power-down and early in the reset.
      - serious
