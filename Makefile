@@ -2,13 +2,15 @@ BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+export PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing ctrl model logic layout channel mismatch crossings plots test clean
+.PHONY: all venv tables sizing ctrl model logic layout flow channel mismatch crossings plots test clean
 
 CORNER ?= tt
 JOBS ?= 4
@@ -57,6 +59,11 @@ layout: $(BUILD)/layout/lbp_core.gds
 
 $(BUILD)/layout/lbp_core.gds: layout/lbp_core.py | $(VENV)/done
 	$(PYTHON) layout/lbp_core.py $@ doc/lbp_core_layout.png
+
+# the controller through the kit's OpenROAD flow, and its layout picture
+flow:
+	python3 flow/run.py
+	$(PYTHON_EXE) flow/plot.py
 
 channel: all
 	signoff sim signoff/llano_shaper.toml channel --corner tt --samples 0
