@@ -81,6 +81,7 @@ crossings: all
 
 plots: all
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+	$(PYTHON_EXE) flow/plot.py $(BUILD)/signoff/llano_shaper/spec/logic_flow/tt/flow/results/sky130hd/llano_ctrl/base/6_final.gds doc/llano_ctrl_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

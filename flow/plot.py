@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 GDS = "build/flow/results/sky130hd/llano_ctrl/base/6_final.gds"
-PNG = "build/llano_ctrl_layout.png"
+PNG = "doc/llano_ctrl_layout.png"
 PIXELS = 600
 
 

@@ -43,16 +43,22 @@ The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `sign
 | rgc_input | phase margin of the input loop | 80.5 deg | 55 deg at least | rgc_loop, three corners | schematic |
 | qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners | schematic |
 | qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners | core extracted |
+| model | model against transistors at 10 and 40 kHz | 0.010 dB | 1 dB at most | model, three corners | model |
+| model | largest four-tone product, 30 nA p-p at 10, 20, 40, 80 kHz | -60.1 dBc on the model; -61.4 dBc on transistors at tt | record | model, three corners; transistors at tt | model, core extracted |
+| llano_ctrl | failed checks of the controller bench | 0 | 0 | logic_tb | RTL and gates |
+| llano_ctrl | unknown outputs after power-up, en high, bias_ok low | 0 | 0 | logic_reset | RTL and gates |
+| llano_ctrl | worst setup / hold slack, slow and fast, 5% derate | 9.054 ns / 0.113 ns | 0 at least | logic_flow | routed |
+| llano_ctrl | routing and antenna violations | 0 | 0 | logic_flow | routed |
 
-That run was a clean-clone run of `.ci/run` (`make test`) at commit 6973f67, which took 26 minutes on 8 cores, most of it the three channel runs. "core extracted" marks figures from the whole channel (or the core alone) with the core from its layout and the other blocks from their schematics; "schematic" marks block benches that hold no part of the core.
+That run was a clean-clone run of `.ci/run` (`make test`) at commit ea8fd4a, which took 35 minutes on 8 cores, most of it the three channel runs (31 to 33 minutes each). Every bench of that run took about 1.35 times as long as in the clean-clone run of commit 6973f67 (26 minutes in all), so CI's aim of 30 minutes was met at that speed and missed at this one. "core extracted" marks figures from the whole channel (or the core alone) with the core from its layout and the other blocks from their schematics; "schematic" marks block benches that hold no part of the core; "model" marks the Verilog-A model with its parameters fitted to the transistor runs of the same corner. The controller's bench and reset test run in Icarus on the RTL and on the gate netlist, and its flow is the kit's OpenROAD flow for sky130hd.
 
 The stretch goals are not met: THD is -37.3 dBc against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
 
-The core occupies 522 um by 362 um (0.189 mm2), most of it the two MIM arrays.
+The core occupies 522 um by 362 um (0.189 mm2), most of it the two MIM arrays. The routed controller occupies a die of 60 um by 60 um with 101 cells.
 
 ![layout of the bandpass core](doc/lbp_core_layout.png)
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. The list is empty: every row of the specification is built and met, and the two stretch goals, which gate nothing, are missed.
 
 ## Ports
 
@@ -84,7 +90,14 @@ One bench at one corner, the mismatch run of the ac bench, the crossings and the
     make crossings
     make plots
 
-Every target installs the Python packages that the project imports into `build/venv` and builds the sizing tables, the controller's netlist and the core's layout from source. The EDA tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
+The Verilog-A model compiled for ngspice (`build/model/llano_shaper.osdi`), and its parameters at one corner (the model bench writes `llano_shaper.model` in its run folder); the controller's bench and reset test; the controller through the OpenROAD flow:
+
+    make model
+    make bench-model CORNER=ff_hot
+    make logic
+    make flow
+
+Every target installs the Python packages that the project imports into `build/venv` and builds the sizing tables, the controller's netlist and the core's layout from source. The EDA tools come with the machine: ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts in `$FLOW_HOME`, and the sky130A kit in `$PDK_ROOT`.
 
 ## Sign-off
 
@@ -96,10 +109,13 @@ The project needs `signoff`, which judges every row of the specification from th
 |---|---|
 | spice/ | one block a file: rgc_input, lbp_core, qbias_bank, tia_out, and the levels llano_analog and llano_shaper |
 | rtl/ | the controller llano_ctrl in SystemVerilog, its Yosys script and the script that turns the gate netlist into a SPICE subcircuit of kit cells |
+| tb/ | the controller's self-checking bench and reset test, and their runner |
+| flow/ | the controller's OpenROAD flow configuration, constraints and timing scripts |
+| model/ | the Verilog-A model of the channel |
 | benches/ | ngspice decks, one a bench |
 | sizing/ | the ngspice sweep behind the gm/ID tables and one sizing script a block |
 | layout/ | the gdstk script that draws the bandpass core |
-| llano/ | measurement code (f0, Q, THD, noise integration) and the table look-ups |
-| tests/ | pytest cases of the measurement code, and the planted faults |
+| llano/ | measurement code (f0, Q, THD, noise integration, intermodulation), the model bench and the table look-ups |
+| tests/ | pytest cases of the measurement and model code, and the planted faults (two in circuits, one in the layout, one in the controller) |
 | signoff/ | the locked limits, the configurations of the channel and of the drawn core, and the pending list |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes, crossings record and the plots (`make plots`) |
