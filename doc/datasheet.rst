@@ -459,7 +459,10 @@ compiled model with those parameters and compares the two responses.
 
 The row model_agreement holds the error at 10 and 40 kHz to 1 dB at every
 corner. The model's card for each corner is written to
-llano_shaper.model in the bench's run folder.
+llano_shaper.model in the bench's run folder. The planted damping fault
+(the nominal damping group drawn with half its units) moves the model's Q:
+the model bench at tt on a copy with that patch fitted Q = 4.27 and
+Z_T = 10.1 MOhm, and the q row fails under it in every sign-off run.
 
 Four-tone record
 ----------------
