@@ -83,9 +83,18 @@ plots: all
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 	$(PYTHON_EXE) flow/plot.py $(BUILD)/signoff/llano_shaper/spec/logic_flow/tt/flow/results/sky130hd/llano_ctrl/base/6_final.gds doc/llano_ctrl_layout.png
 
+# the configurations run side by side, and their logs are printed in turn
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p $(BUILD)/logs
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f $(BUILD)/logs/$$name.status; \
+	  ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; wait
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat $(BUILD)/logs/$$name.log; \
+	  [ "$$(cat $(BUILD)/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -183,12 +183,6 @@ def read_record(path):
     return data[:, 0], data[:, 1]
 
 
-def emit(name, value, digits=4):
-    if not math.isfinite(value):
-        raise measure.MeasureError(f"{name}: not finite")
-    print(f"{name} = {value:.{digits}g}")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -245,27 +239,27 @@ def main():
     ngspice(folder / "model", "fourtone", model_deck(osdi, card, vdd, MODEL_FOURTONE), ["model_fourtone.dat"])
     imd = measure.intermodulation_dbc(*read_record(folder / "model" / "model_fourtone.dat"), BASE, TONES, LINES)
 
-    emit("f0_khz", fit["f0"] / 1e3)
-    emit("q", fit["q"])
-    emit("zt_mohm", fit["zt"] / 1e6)
-    emit("fp_khz", fit["fp"] / 1e3)
-    emit("fit_residual_db", fit["residual_db"])
-    emit("ib_exponent", alpha)
+    post.emit("f0_khz", fit["f0"] / 1e3)
+    post.emit("q", fit["q"])
+    post.emit("zt_mohm", fit["zt"] / 1e6)
+    post.emit("fp_khz", fit["fp"] / 1e3)
+    post.emit("fit_residual_db", fit["residual_db"])
+    post.emit("ib_exponent", alpha)
     for qsel, value in q_setting.items():
-        emit(f"q_{qsel:02b}", value)
-    emit("f0_sigma_pct", spread_pct(spread["f0"]))
-    emit("q_sigma_pct", spread_pct(spread["q"]))
-    emit("error_10k_db", errors[0])
-    emit("error_40k_db", errors[1])
-    emit("max_error_db", max(abs(error) for error in errors))
-    emit("error_ib_db", max(abs(error) for error in bias_errors))
-    emit("imd_dbc", imd)
+        post.emit(f"q_{qsel:02b}", value)
+    post.emit("f0_sigma_pct", spread_pct(spread["f0"]))
+    post.emit("q_sigma_pct", spread_pct(spread["q"]))
+    post.emit("error_10k_db", errors[0])
+    post.emit("error_40k_db", errors[1])
+    post.emit("max_error_db", max(abs(error) for error in errors))
+    post.emit("error_ib_db", max(abs(error) for error in bias_errors))
+    post.emit("imd_dbc", imd)
 
     # the model's claim on the transistors, at typical over a shorter record
     if corner == "tt":
         ngspice(folder / "fourtone", "fourtone", transistor_deck("fourtone", header, netlist), ["fourtone.dat"])
         record = read_record(folder / "fourtone" / "fourtone.dat")
-        emit("imd_transistor_dbc", measure.intermodulation_dbc(*record, BASE, TONES, LINES))
+        post.emit("imd_transistor_dbc", measure.intermodulation_dbc(*record, BASE, TONES, LINES))
 
 
 if __name__ == "__main__":

@@ -79,7 +79,7 @@ Set-up on a fresh machine and the main job, the whole channel with its controlle
 
     make channel
 
-The tests, as CI runs them (Python tests, then `signoff run` on every configuration, then the pending list):
+The tests, as CI runs them (Python tests, then `signoff run` on every configuration side by side, then the pending list):
 
     make test
 
