@@ -392,16 +392,20 @@ Release at the slow and fast corners
    the output was released after 514 clocks at every corner.
 
 Channel bench time
-   In the clean-clone run of the complete project the channel bench took 31
-   to 33 minutes at each corner and CI 35 minutes, against 22 to 24 minutes
-   and 26 minutes at commit 6973f67 with the same channel deck. Every other
-   bench ran about 1.35 times as long too, so the machine was slower, not the
-   bench. Runs of the first 60 us of the tt deck show where the time goes:
-   169 s as it is, 158 s with three breakpoints after each rising edge
-   instead of five, 142 s with none, 169 s with a 0.5 us step limit instead
-   of 0.2 us, and 55 s with the clock held low, of which 50 s is the initial
-   operating point. The kit cells' clock edges take most of the run, and the
-   breakpoints that end the miscount cost about 16% of it. The bench is kept
-   as it is, since none of these changes brings the channel bench under 30
-   minutes on this machine without giving up the accuracy that the count
-   needs.
+   Three clean-clone runs of the complete project took 35, 30.5 and 34
+   minutes, with the channel bench at 26 to 33 minutes at each corner,
+   against 22 to 24 minutes and 26 minutes in all at commit 6973f67 with the
+   same channel deck. Every other bench ran about 1.35 times as long too in
+   the slowest run, so the machine was slower, not the bench. Runs of the
+   first 60 us of the tt deck show where the time goes: 169 s as it is, 158 s
+   with three breakpoints after each rising edge instead of five, 142 s with
+   none, 169 s with a 0.5 us step limit instead of 0.2 us, and 55 s with the
+   clock held low, of which 50 s is the initial operating point. Gear
+   integration, trtol 14 and reltol 2e-3 took as long as the deck as it is
+   (175 s to 182 s in a later set), because the breakpoints and the clock
+   edges set the steps, not the truncation error. The kit cells' clock edges
+   take most of the run, and the breakpoints that end the miscount cost about
+   16% of it. The bench is kept as it is, since none of these changes brings
+   the channel bench under 30 minutes on this machine without giving up the
+   accuracy that the count needs. CI's aim of 30 minutes is met at the speed
+   of the earlier runs and missed at this one.

@@ -50,7 +50,7 @@ The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `sign
 | llano_ctrl | worst setup / hold slack, slow and fast, 5% derate | 9.054 ns / 0.113 ns | 0 at least | logic_flow | routed |
 | llano_ctrl | routing and antenna violations | 0 | 0 | logic_flow | routed |
 
-That run was a clean-clone run of `.ci/run` (`make test`) at commit ea8fd4a, which took 35 minutes on 8 cores, most of it the three channel runs (31 to 33 minutes each). Every bench of that run took about 1.35 times as long as in the clean-clone run of commit 6973f67 (26 minutes in all), so CI's aim of 30 minutes was met at that speed and missed at this one. "core extracted" marks figures from the whole channel (or the core alone) with the core from its layout and the other blocks from their schematics; "schematic" marks block benches that hold no part of the core; "model" marks the Verilog-A model with its parameters fitted to the transistor runs of the same corner. The controller's bench and reset test run in Icarus on the RTL and on the gate netlist, and its flow is the kit's OpenROAD flow for sky130hd.
+That run was a clean-clone run of `.ci/run` (`make test`) at commit ea8fd4a, which took 35 minutes on 8 cores, most of it the three channel runs (31 to 33 minutes each). Every bench of that run took about 1.35 times as long as in the clean-clone run of commit 6973f67 (26 minutes in all). Two later clean-clone runs with the same figures took 30.5 and 34 minutes, so CI's aim of 30 minutes is met at the earlier speed and missed at this one (design notes, Channel bench time). "core extracted" marks figures from the whole channel (or the core alone) with the core from its layout and the other blocks from their schematics; "schematic" marks block benches that hold no part of the core; "model" marks the Verilog-A model with its parameters fitted to the transistor runs of the same corner. The controller's bench and reset test run in Icarus on the RTL and on the gate netlist, and its flow is the kit's OpenROAD flow for sky130hd.
 
 The stretch goals are not met: THD is -37.3 dBc against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
 
