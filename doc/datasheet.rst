@@ -495,7 +495,7 @@ checks the model's claim.
      - not run
 
 The model gives the largest product and most lines within 3 dB of the
-transistors, but the lines at 30 kHz and 60 kHz 17 dB and 19 dB low. Each is a
+transistors, but it puts the lines at 30 kHz and 60 kHz 17 dB and 19 dB low. Each is a
 sum and a difference product of opposite sign, which cancel in the model's
 input terms but not in the input mirror, whose distortion depends on the
 current's recent past (design notes, Model).
@@ -578,8 +578,9 @@ array of column-interleaved units inside a ring of dummies. The core occupies
 
 .. image:: lbp_core_layout.png
 
-The other blocks are not drawn. Their schematics carry estimated junction and
-wire loads.
+The other analog blocks are not drawn, and their schematics carry estimated
+junction and wire loads. The routed controller is a block of its own and is not
+placed beside the core.
 
 Crossings
 ---------
