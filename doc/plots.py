@@ -46,12 +46,11 @@ def transimpedance():
     for setting, folder in (("00", "ac_q0"), ("01", "ac_q1"), ("10", "ac"), ("11", "ac_q3")):
         data = load(runs / folder / "ac.dat")
         right.semilogx(data[:, 0], data[:, 1] / 1e6, label=f"qsel {setting}")
-    for ax in (left, right):
-        ax.set_xlim(1e3, 2e5)
     left.set_ylabel("transimpedance (MOhm)")
     left.set_title("qsel 10; dashed: model", fontsize=10)
     right.set_title("I_B = 40 nA", fontsize=10)
     for ax in (left, right):
+        ax.set_xlim(1e3, 2e5)
         ax.set_xlabel("frequency (Hz)")
         ax.grid(True, which="both", alpha=0.3)
         ax.legend(fontsize=8)

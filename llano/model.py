@@ -35,6 +35,10 @@ def response(freq, f0, q, zt, fp, polarity=1):
     return polarity * zt * (s / q) / (s * s + s / q + 1) / (1 + 1j * np.asarray(freq) / fp)
 
 
+def fitted(freq, fit, polarity=1):
+    return response(freq, fit["f0"], fit["q"], fit["zt"], fit["fp"], polarity)
+
+
 def fit_response(freq, mag):
     """f0, Q, zt and fp of the model fitted to a magnitude response over FIT_BAND, in dB."""
     freq = np.asarray(freq, dtype=float)
@@ -58,7 +62,7 @@ def fit_response(freq, mag):
 
 def polarity(first, amplitude, f, fit):
     """Sign of the output against a sine of photocurrent, from the fundamental's phasor."""
-    ratio = first / (-1j * amplitude * response(f, fit["f0"], fit["q"], fit["zt"], fit["fp"]))
+    ratio = first / (-1j * amplitude * fitted(f, fit))
     sign = 1 if ratio.real > 0 else -1
     if abs(np.angle(sign * ratio, deg=True)) > 30:
         raise measure.MeasureError("distortion: fundamental's phase is more than 30 deg off the model")
@@ -72,10 +76,9 @@ def distortion_terms(lines, amplitude, f, fit, sign):
     For u = A sin(wt) the square has the line -A^2/2 at 2w and the cube jA^3/4 at 3w; a time
     derivative multiplies a line at kw by jkw.
     """
-    h = lambda frequency: response(frequency, fit["f0"], fit["q"], fit["zt"], fit["fp"], sign)
     w = 2 * math.pi * f
-    k2 = lines[1] / (-amplitude ** 2 / 2 * h(2 * f))
-    k3 = lines[2] / (1j * amplitude ** 3 / 4 * h(3 * f))
+    k2 = lines[1] / (-amplitude ** 2 / 2 * fitted(2 * f, fit, sign))
+    k3 = lines[2] / (1j * amplitude ** 3 / 4 * fitted(3 * f, fit, sign))
     return {"a2": k2.real, "b2": k2.imag / (2 * w), "a3": k3.real, "b3": k3.imag / (3 * w)}
 
 

@@ -40,7 +40,7 @@ module llano_shaper_model(vdd, vss, pd, ib, out, clamp);
   // state voltages are currents in units of i_unit
   localparam real i_unit = 100e-9;
 
-  real i_ph, i_b, w0, q_eff, u, drive, v_mid, v_high, v_lin, v_held, x, hold;
+  real i_ph, i_b, w0, q_eff, u, square, cube, drive, v_mid, v_high, v_lin, v_held, x, hold;
 
   analog function real softplus;
     input t;
@@ -66,10 +66,12 @@ module llano_shaper_model(vdd, vss, pd, ib, out, clamp);
     // signal part of the photocurrent
     I(dc) <+ ddt(V(dc)) / (`M_TWO_PI * f_dc) + V(dc) - i_ph / i_unit;
     u = i_ph / i_unit - V(dc);
-    drive = u + a2 * i_unit * u * u + a3 * i_unit * i_unit * u * u * u;
+    square = i_unit * u * u;
+    cube = i_unit * i_unit * u * u * u;
+    drive = u + a2 * square + a3 * cube;
 
     // two-integrator bandpass, peak gain q at w0
-    I(bp) <+ ddt(V(bp)) / w0 - drive - ddt(b2 * i_unit * u * u + b3 * i_unit * i_unit * u * u * u) + V(bp) / q_eff + V(lp);
+    I(bp) <+ ddt(V(bp)) / w0 - drive - ddt(b2 * square + b3 * cube) + V(bp) / q_eff + V(lp);
     I(lp) <+ ddt(V(lp)) / w0 - V(bp);
 
     // output stage pole
