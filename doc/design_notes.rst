@@ -391,6 +391,19 @@ Release at the slow and fast corners
    channel runs took about 24 minutes and the whole sign-off 26 minutes, and
    the output was released after 514 clocks at every corner.
 
+Hold at the fast corner after routing
+   With no hold margin in the flow, the routed controller timed alone at the
+   fast corner on extracted wiring missed hold by 1 ps, on the removal check
+   from arm[1] to the reset pin of qsel_meta[0]. The flow's own repair had
+   seen no violation on its estimated parasitics. HOLD_SLACK_MARGIN = 0.1 ns
+   makes the flow add delay cells on that net, and the worst hold slack is
+   0.113 ns (between the qsel synchroniser's stages).
+
+A constraint that names nothing
+   An SDC port name that matched no port passed through the whole flow with
+   only a warning, which leaves its paths untimed. flow/run.py now fails on
+   any STA warning in its timing runs.
+
 Channel bench time
    Three clean-clone runs of the complete project took 35, 30.5 and 34
    minutes, with the channel bench at 26 to 33 minutes at each corner,
