@@ -20,6 +20,11 @@ SIZE = {
     "dd": (0.84, 16, 1),
     "da": (0.94, 16, 1),
     "lo": (40, 0.5, 4),        # xm_lo, nfet_01v8_lvt
+    "lim": (0.42, 4, 1),       # xm_lim1 xm_lim2
+    "follow": (12, 1, 2),      # xm_ls
+    "lr1": (1, 0.5, 1),        # xm_lr1, nfet_01v8_lvt
+    "lr2": (1, 1, 1),          # xm_lr2
+    "pr": (0.84, 8, 2),        # xm_pr, m=2 units of w=0.42
     "reset": (0.42, 0.5, 1),   # xm_r1n xm_r2n xm_r1p xm_r2p
 }
 MIM_SIDE = 30                  # xc1 xc2, cap_mim_m3_1 units
@@ -200,8 +205,13 @@ def build(center=45.0):
     band = Band("n")
     x = x0 = center - 29
     x = band.stack(x + 1.2, "lo", *fingers([("vlo", "vlo")] * 2, "vss"), lvt=True) + 1.5
-    x = band.stack(x, "sink", ["vss", "n1"], ["f1"]) + 1.5
-    x = band.stack(x, "sink", ["vss", "n2"], ["f2"]) + 1.5
+    x = band.stack(x, "sink", ["s1", "n1"], ["f1"]) + 1.5
+    x = band.stack(x, "lim", ["vss", "s1"], ["vdd"]) + 1.5
+    x = band.stack(x, "sink", ["s2", "n2"], ["f2"]) + 1.5
+    x = band.stack(x, "lim", ["vss", "s2"], ["vdd"]) + 1.5
+    x = band.stack(x, "follow", *fingers([("vdd", "vref")], "vlo")) + 1.5
+    x = band.stack(x, "lr2", ["lr", "vref"], ["vref"]) + 1.5
+    x = band.stack(x, "lr1", ["vss", "lr"], ["lr"], lvt=True) + 1.5
     x = band.stack(x, "dd", ["vss", "idamp"], ["idamp"]) + 1.5
     x = band.stack(x, "da", ["vss", "c1"], ["idamp"]) + 1.5
     x = band.stack(x, "reset", ["c1", "iq"], ["rst"]) + 1.5
@@ -254,6 +264,7 @@ def build(center=45.0):
     band = Band("p")
     x = x0 = center - 26
     x = band.stack(x + 1.2, "pcb", *fingers([("vcb", "vbp")] * (SIZE["pcb"][2] // 2), "vdd")) + 1.5
+    x = band.stack(x, "pr", *fingers([("vref", "vbp")], "vdd")) + 1.5
     x = band.stack(x, "reset", ["c1", "iq"], ["rst_b"]) + 1.5
     x = band.stack(x, "reset", ["c2", "iq"], ["rst_b"]) + 1.2
     band.tap(x0, x, "vdd")

@@ -9,8 +9,12 @@
 xm_in iin iin vlo vlo sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * lossy follower, v(n1) = v(c1) - vgs(i_int); m_fb1 holds it at i_int = 8 i_b (320 nA)
+* xm_lim1 and xm_lim2 (27 kohm) keep each follower sink within reach of the pmos charge mirror.
+* With a bare sink, an overload that took a capacitor down to its follower's source latched the
+* section there, the discharge device in triode holding the mirror's whole current.
 xm_fa1 f1 c1 n1 n1 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm_fb1 n1 f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_fb1 n1 f1 s1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_lim1 s1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * lossy charge i_int (iin + ioff) / y1, 600 nA quiescent, turned into c1 by a pmos mirror
@@ -33,7 +37,8 @@ xm_out isig c1 vlo vlo sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 
 
 * lossless follower, v(n2) = v(c2) - vgs(i_int)
 xm_fa2 f2 c2 n2 n2 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm_fb2 n2 f2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_fb2 n2 f2 s2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_lim2 s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * lossless charge i_int y1 / z into c2 (230 nA)
@@ -55,6 +60,14 @@ xm_pcb vcb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 mult=4 ad=0.12 as=
 
 * common source rail of the loops, about 0.4 V; every loop crosses it once up and once down
 xm_lo vlo vlo vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* vlo source follower, 240 nA at rest from a replica of xm_lo and itself at 20 nA
+* The diode only sinks, so the capacitors' displacement current on a fast background step pulled
+* vlo to vss. The follower sources microamperes for a dip of tens of millivolts.
+xm_pr vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_lr2 vref vref lr vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_lr1 lr lr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ls vdd vref vlo vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * integrating capacitors, 61.8 pF each for f0 = 20 kHz; referred to vlo so that its movement cancels
 xc1 c1 vlo sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=34
