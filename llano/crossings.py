@@ -30,6 +30,7 @@ CASES = [
     ("clamp", {}, ["clamp_error_mv", "clamp_step_mv"]),
     ("bias_ok", {}, ["threshold_na", "falling_na"]),
     ("startup", {}, ["enable_error_mv", "ok_low_us_20na", "y1_error_pct", "balance_pct"]),
+    ("overload", {}, ["out_recovery_mv", "y1_recovery_pct", "vlo_step_mv"]),
 ]
 
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
