@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing ctrl model logic layout flow channel mismatch crossings plots test clean
+.PHONY: all venv tables sizing ctrl model logic layout flow channel mismatch guess-op forced-state crossings plots test clean
 
 CORNER ?= tt
 JOBS ?= 4
@@ -75,6 +75,14 @@ bench-%: all
 # the f0 and Q rows over the mismatch samples
 mismatch: all
 	signoff sim signoff/llano_shaper.toml ac --corner tt --samples 30 -j $(JOBS)
+
+# the operating point from the fixed initial guesses alone, no release transient, a record
+guess-op: all
+	signoff sim benches/records.toml guess_op --corner tt --samples 30 -j $(JOBS)
+
+# the released channel started from either section's latched state, at five corners, a record
+forced-state: all
+	signoff sim benches/records.toml forced_state --corner tt,ss_cold,ff_hot,ss_cold_low,ff_hot_1v7 --samples 0 -j $(JOBS)
 
 crossings: all
 	$(PYTHON) -m llano.crossings --jobs $(JOBS)
