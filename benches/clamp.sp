@@ -17,7 +17,10 @@ rclb clb_s clamp_b 1k
 .control
 set worst_clamped = 0
 set worst_step = 0
+set runs = 0
 foreach shift 0.005 -0.005
+  * drop the last run's plot, so that meas fails after an aborted tran instead of reading it again
+  destroy all
   reset
   alter @m.xdut.xamp.xmin1.msky130_fd_pr__nfet_01v8[delvto] = $shift
   tran 0.05u 200u 0 0.1u
@@ -32,8 +35,17 @@ foreach shift 0.005 -0.005
   if step > $worst_step
     set worst_step = "$&step"
   end
+  * an aborted run leaves step undefined, which tests false
+  if step >= 0
+    let count = $runs + 1
+    set runs = "$&count"
+  end
 end
-echo "clamp_error_mv = $worst_clamped"
-echo "clamp_step_mv = $worst_step"
+
+* figures only when both runs gave values
+if $runs = 2
+  echo "clamp_error_mv = $worst_clamped"
+  echo "clamp_step_mv = $worst_step"
+end
 .endc
 .end

@@ -1,5 +1,5 @@
-* clock 1 MHz through 1 kOhm, 0.5 ns edges
-.param clock_delay=0.5u clock_period=1u
+* clock through 1 kOhm with 0.5 ns edges, at the clock_period that the bench sets
+.param clock_delay=0.5u
 vclk clk_s 0 pulse(0 {vdd} {clock_delay} 0.5n 0.5n {clock_period/2-0.5n} {clock_period})
 rclk clk_s clk 1k
 

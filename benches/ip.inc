@@ -11,6 +11,8 @@ iph pd 0 dc 100n sin(100n 10n 20k)
 xdut vdd 0 pd ib out clk en qsel1 qsel0 ready llano_shaper
 cload out 0 5p
 
+* clock at 1.1 MHz, the top of its range, for the shortest run
+.param clock_period={1u/1.1}
 .include $ROOT/benches/clock.inc
 
 * pins through 1 kOhm

@@ -17,9 +17,9 @@ xa vdd 0 pd ib out en byp byp_b d3 d2 d1 d0 db3 db2 db1 db0 rst rst_b clamp clam
 cload out 0 5p
 
 * controller sequence at 1 MHz with count 0 at 3 us after en, behind the synchroniser: rst falls
-* at count 256, the q = 2 group takes over at 448, byp falls at 480 and clamp at 512
+* at count 256, the q = 2 group takes over at 384, byp falls at 480 and clamp at 512
 .param count0={enable + 3u}
-.param t_rst={count0 + 256u} t_dsel={count0 + 448u} t_byp={count0 + 480u} t_clamp={count0 + 512u}
+.param t_rst={count0 + 256u} t_dsel={count0 + 384u} t_byp={count0 + 480u} t_clamp={count0 + 512u}
 .param edge=5n
 ven en_s 0 pwl(0 0 {enable} 0 {enable + edge} {vdd})
 ren en_s en 1k

@@ -5,6 +5,7 @@ supply: current from vdd of the released channel and its clocked controller, I_B
 .include $ROOT/benches/released.inc
 iph pd 0 dc {iback} sin({iback} 10n 20k)
 
+.param clock_period=1u
 .include $ROOT/benches/clock.inc
 
 * the controller runs from the same supply; its outputs see the wire load of the analog pins

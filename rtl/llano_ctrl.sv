@@ -86,7 +86,7 @@ module llano_ctrl (
   logic [3:0] damping, dsel_q;
   logic       byp_q;
 
-  assign select = settled_next & (count_next[8] | (&count_next[7:6]));
+  assign select = settled_next & (count_next[8] | count_next[7]);
   assign bypass = !(settled_next & (count_next[8] | (&count_next[7:5])));
 
   always_comb

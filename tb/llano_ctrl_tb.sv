@@ -50,7 +50,7 @@ module llano_ctrl_tb;
     logic       reset, bypass, clamped;
     logic [3:0] damping;
     reset   = clock < 256;
-    damping = clock >= 448 ? group(q) : 4'b1000;
+    damping = clock >= 384 ? group(q) : 4'b1000;
     bypass  = clock < 480;
     clamped = clock < 512;
     return {enable, reset, !reset, clamped, !clamped, bypass, !bypass, damping, ~damping, !clamped};
@@ -133,7 +133,7 @@ module llano_ctrl_tb;
   // a segment is judged at either side of each phase boundary, then at every clock
   function automatic logic beside_boundary(input int clock);
     case (clock)
-      255, 256, 447, 448, 479, 480, 511, 512: return 1'b1;
+      255, 256, 383, 384, 479, 480, 511, 512: return 1'b1;
       default: return 1'b0;
     endcase
   endfunction
@@ -192,7 +192,7 @@ module llano_ctrl_tb;
 
   // a qsel change once settled passes the two-flop synchroniser and restarts the sequence at
   // clock 256 on the second, third or fourth rising edge after it. The restart edge is found
-  // from the step of dsel out of the heaviest damping, 192 clocks later.
+  // from the step of dsel out of the heaviest damping, 128 clocks later.
   int change_index;
   logic [1:0] change_q;
 
@@ -209,7 +209,7 @@ module llano_ctrl_tb;
     for (int index = change_index + 1; index < edges; index++)
       if (found < 0 && trace[index - 1][8:5] === 4'b1000 && trace[index][8:5] !== 4'b1000)
         found = index;
-    restart_index = found - 192;
+    restart_index = found - 128;
     if (found < 0) begin
       fail($sformatf("%s: dsel did not leave 1000 within 200 clocks of the change", label));
       restart_index = change_index + 2;
