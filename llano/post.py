@@ -53,7 +53,8 @@ CALIBRATION = (160e-9, 40e-9)
 def voltages(folder, name, nets):
     """Columns of a data file by net name, v(net) or net."""
     header, data = read(folder, name)
-    column = {label.removeprefix("v(").removesuffix(")"): index for index, label in enumerate(header)}
+    column = {label[2:-1] if label.startswith("v(") and label.endswith(")") else label: index
+              for index, label in enumerate(header)}
     missing = sorted(set(nets) - column.keys())
     if missing:
         raise measure.MeasureError(f"{name}: no column for {', '.join(missing)}")
@@ -209,16 +210,16 @@ def channel(folder, f=20e3, tone_pp=20e-9, enable=5e-6):
     emit("powerdown_error_mv", np.max(np.abs(out[idle] - half[idle])) * 1e3)
     emit("enable_error_mv", np.max(np.abs(out[early] - half[early])) * 1e3)
 
-    settle = release + 100e-6
-    if time[-1] - settle < 2 / f - 1e-9:
-        raise measure.MeasureError("channel: less than two tone periods after the release settled")
-    tail = time >= settle
-    late = measure.harmonics(time[tail], out[tail], f)
-    emit("zt_mohm", late["amplitudes"][0] / (tone_pp / 2) / 1e6)
-    emit("mid_error_mv", (late["dc"] - float(np.mean(half[tail]))) * 1e3)
-    first = (time > release) & (time <= release + 2 / f)
-    early_tone = measure.harmonics(time[first], out[first], f)
-    emit("zt_release_mohm", early_tone["amplitudes"][0] / (tone_pp / 2) / 1e6)
+    # two whole periods from the release sample to the first sample at or past their end
+    end = release + 2 / f
+    if time[-1] < end:
+        raise measure.MeasureError("channel: less than two tone periods after the release")
+    window = slice(released[0], int(np.searchsorted(time, end)) + 1)
+    tone = measure.harmonics(time[window], out[window], f, periods=2)
+    zt = tone["amplitudes"][0] / (tone_pp / 2) / 1e6
+    emit("zt_mohm", zt)
+    emit("mid_error_mv", (tone["dc"] - float(np.mean(half[window]))) * 1e3)
+    emit("zt_release_mohm", zt)
 
 
 STARTUP_COLUMNS = ("time", "v(vdd)", "v(out)", "v(en)", "v(clamp)", "v(bias_ok)", "v(xa.xcore.c1)", "v(xa.iq)",
@@ -240,6 +241,7 @@ def startup_run(folder, bias):
     clamped = run["v(clamp)"][start:] > half[start:]
     if clamped.all() or not clamped[0]:
         raise measure.MeasureError(f"startup_{bias}.dat: no release after enable")
+    run["file"] = f"startup_{bias}.dat"
     run["enable"] = run["time"][start]
     run["release"] = run["time"][start + int(np.argmin(clamped))]
     return run
@@ -274,10 +276,11 @@ def steady_state(run, iq, c2, settle=25e-6, step=600e-6, calibration=1.05):
     before = window & (time < step - 2e-6)
     after = time > step + 2e-6
     if before.sum() < 5 or after.sum() < 5:
-        raise measure.MeasureError("startup: too few points after release for the calibration")
+        raise measure.MeasureError(f"{run['file']}: too few points after release for the calibration")
     nut = (np.mean(run["v(cal)"][after]) - np.mean(run["v(cal)"][before])) / math.log(calibration)
-    if not nut > 0:
-        raise measure.MeasureError("startup: calibration step did not raise the gate voltage")
+    # n U_T is above U_T (23.5 mV at 0 C) at every corner, and a flat calibration would overflow exp()
+    if not nut > 20e-3:
+        raise measure.MeasureError(f"{run['file']}: calibration step gave n U_T = {nut * 1e3:.3g} mV")
     density = 2 / LOOP["q"][2]
     y1_ratio = density * math.exp(np.mean(run["v(xa.xcore.c1)"][window] - run["v(xa.iq)"][window]) / nut)
     y2 = density * iq * math.exp(np.mean(run["v(xa.xcore.vlo)"][window] - run["v(xa.xcore.n2)"][window]) / nut)
@@ -285,31 +288,121 @@ def steady_state(run, iq, c2, settle=25e-6, step=600e-6, calibration=1.05):
     return {"nut": nut, "y1_ratio": y1_ratio, "y2": y2, "slope": slope, "balance": c2 * slope / y2}
 
 
-def startup(folder, bias=40e-9, c2=61.8e-12):
+def startup(folder, c2=61.8e-12):
     runs = {level: startup_run(folder, level) for level in (40, 20)}
     for level, run in runs.items():
         emit(f"enable_error_{level}na_mv", enable_error(run) * 1e3)
     emit("enable_error_mv", max(enable_error(run) for run in runs.values()) * 1e3)
     emit("ok_low_us_20na", low_time(runs[20]) * 1e6)
 
-    state = steady_state(runs[40], 4 * bias, c2)
-    emit("nut_mv", state["nut"] * 1e3)
-    emit("y2_na", state["y2"] * 1e9)
-    emit("c2_slope_mv_per_ms", state["slope"])
-    emit("y1_error_pct", 100 * abs(state["y1_ratio"] - 1))
-    emit("balance_pct", 100 * abs(state["balance"]))
+    # I_q is 4 I_B at each current
+    states = {level: steady_state(run, 4 * level * 1e-9, c2) for level, run in runs.items()}
+    y1_error = {level: 100 * abs(state["y1_ratio"] - 1) for level, state in states.items()}
+    balance = {level: 100 * abs(state["balance"]) for level, state in states.items()}
+    for level, state in states.items():
+        emit(f"nut_{level}na_mv", state["nut"] * 1e3)
+        emit(f"y2_{level}na_na", state["y2"] * 1e9)
+        emit(f"c2_slope_{level}na_mv_per_ms", state["slope"])
+        emit(f"y1_error_{level}na_pct", y1_error[level])
+        emit(f"balance_{level}na_pct", balance[level])
+    emit("y1_error_pct", max(y1_error.values()))
+    emit("balance_pct", max(balance.values()))
 
 
-def fullscale(folder):
+def fullscale(folder, tone=300e-6, settle=200e-6, quiet=20e-6):
+    """Smallest translinear current over its quiescent value, from one transient whose tone starts
+    at tone: quiescent over the quiet time before it, the tone's run after settle."""
     for setting in ("q2", "q4"):
-        quiescent = loop_currents(folder, f"loop_{setting}_op.dat")
-        run = loop_currents(folder, f"loop_{setting}.dat")
-        ratio = min(float(run[device].min() / quiescent[device][0]) for device in LOOP)
+        name = f"loop_{setting}.dat"
+        _, data = read(folder, name)
+        time = data[:, 0]
+        before = (time >= tone - quiet) & (time < tone)
+        after = time >= tone + settle
+        if before.sum() < 3 or after.sum() < 3:
+            raise measure.MeasureError(f"{name}: too few points before the tone or after it settled")
+        currents = loop_currents(folder, name)
+        ratio = min(float(currents[device][after].min() / np.mean(currents[device][before])) for device in LOOP)
         emit(f"class_a_{setting}_pct", 100 * ratio)
 
 
+# overload cases: run file index, name, photocurrent before, during and after the event
+OVERLOAD = {1: ("pulse_25us", 20e-9, 620e-9, 20e-9), 2: ("pulse_100us", 20e-9, 620e-9, 20e-9),
+            3: ("step_down", 160e-9, 20e-9, 20e-9), 4: ("step_up", 20e-9, 160e-9, 160e-9)}
+OVERLOAD_NETS = ("i(vph)", "out", "xa.xcore.vlo")
+
+
+def overload_run(folder, index, recovery=1e-3, window=5e-6, settle_band=20e-3):
+    """Output shift and y1 error a recovery time after the photocurrent has settled, vlo's largest
+    excursion from the event on, each against the level before the event, and the time the output
+    takes to come back within the settle band for good."""
+    name, before, during, after = OVERLOAD[index]
+    file = f"overload_{index}.dat"
+    header, data = read(folder, file)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise measure.MeasureError(f"{file}: garbled time or values")
+    time = data[:, 0]
+    run = voltages(folder, file, OVERLOAD_NETS)
+    photo = run["i(vph)"]
+    span = abs(during - before)
+    for level, value in ((before, photo[0]), (during, photo[np.argmax(np.abs(photo - before))]), (after, photo[-1])):
+        if abs(value - level) > 0.01 * span:
+            raise measure.MeasureError(f"{file}: photocurrent {value:.3g} A where the {name} case has {level:.3g} A")
+
+    moving = np.nonzero(np.abs(photo - before) > 0.01 * span)[0]
+    start = time[moving[0]]
+    end = time[np.nonzero(np.abs(photo - after) > 0.01 * span)[0][-1] + 1]
+    if time[-1] < end + recovery + window:
+        raise measure.MeasureError(f"{file}: run ends {1e6 * (end + recovery + window - time[-1]):.0f} us early")
+    quiet = (time >= start - 2 * window) & (time < start)
+    late = np.abs(time - (end + recovery)) <= window
+    if quiet.sum() < 3 or late.sum() < 3:
+        raise measure.MeasureError(f"{file}: too few points before the event or after the recovery")
+
+    currents = loop_currents(folder, file)
+    y1_ratio = currents["out"][late] / (currents["q"][late] / 2)
+    vlo = run["xa.xcore.vlo"]
+    level = float(np.mean(run["out"][quiet]))
+    away = np.nonzero((time >= end) & (np.abs(run["out"] - level) > settle_band))[0]
+    return {"name": name,
+            "settle": float(time[away[-1]] - end) if away.size else 0.0,
+            "out_shift": abs(float(np.mean(run["out"][late])) - level),
+            "y1_error": 100 * abs(float(np.mean(y1_ratio)) - 1),
+            "vlo_excursion": float(np.max(np.abs(vlo[time >= start] - np.mean(vlo[quiet]))))}
+
+
+def overload(folder):
+    runs = [overload_run(folder, index) for index in OVERLOAD]
+    for run in runs:
+        emit(f"out_shift_{run['name']}_mv", run["out_shift"] * 1e3)
+        emit(f"y1_error_{run['name']}_pct", run["y1_error"])
+        emit(f"vlo_excursion_{run['name']}_mv", run["vlo_excursion"] * 1e3)
+        emit(f"settle_{run['name']}_us", run["settle"] * 1e6)
+    emit("out_recovery_mv", max(run["out_shift"] for run in runs) * 1e3)
+    emit("y1_recovery_pct", max(run["y1_error"] for run in runs))
+    emit("settle_us", max(run["settle"] for run in runs) * 1e6)
+    emit("vlo_step_mv", max(run["vlo_excursion"] for run in runs if run["name"].startswith("step")) * 1e3)
+
+
+def forced(folder):
+    """y1 against I_q at the end of every run started from a forced latched state."""
+    files = sorted(Path(folder).glob("forced_*.dat"))
+    if len(files) != 18:
+        raise measure.MeasureError(f"forced: {len(files)} of 18 runs written")
+    errors = {}
+    for path in files:
+        currents = loop_currents(folder, path.name)
+        errors[path.stem] = 100 * abs(float(currents["out"][-1] / (currents["q"][-1] / 2)) - 1)
+    worst = max(errors, key=errors.get)
+    section, bias, setting = (int(part) for part in worst.removeprefix("forced_").split("_"))
+    emit("y1_error_pct", errors[worst])
+    print(f"worst_section = {section}")
+    print(f"worst_bias_na = {bias}")
+    print(f"worst_qsel = {setting}")
+
+
 COMMANDS = {"ac": ac, "core": core, "tune": tune, "background": background, "thd": thd, "noise": noise, "channel": channel,
-            "fullscale": fullscale, "startup": startup}
+            "fullscale": fullscale, "startup": startup, "overload": overload,
+            "forced": forced}
 
 
 def main(argv):

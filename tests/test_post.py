@@ -84,16 +84,33 @@ def test_loop_currents_refuse_swapped_calibration(tmp_path):
         post.loop_currents(tmp_path)
 
 
+def tone_file(folder, name, quiescent, dip):
+    """A fullscale run sampled every 5 us: quiescent until the tone at 300 us, a deeper dip
+    during the tone's first 200 us that must be left out, then dip."""
+    early = tuple(0.5 * value for value in dip)
+    loop_file(folder, name, [quiescent] * 60 + [early] * 40 + [quiescent, dip] * 3)
+    text = (folder / name).read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    (folder / name).write_text("\n".join([text[0]] + [" ".join([f"{5e-6 * k:.6e}"] + row[1:])
+                                                          for k, row in enumerate(rows)]) + "\n")
+
+
 @pytest.mark.parametrize("low", [(1.6e-7, 0.4e-7), (0.4e-7, 1.6e-7)])
 def test_class_a_takes_the_deepest_dip(tmp_path, capsys, low):
     quiescent = (3e-7, 1.6e-7, 1.6e-7, 1.6e-7)
     for setting in ("q2", "q4"):
-        loop_file(tmp_path, f"loop_{setting}_op.dat", [quiescent])
-        loop_file(tmp_path, f"loop_{setting}.dat", [quiescent, (3e-7, low[0], low[1], 1.6e-7)])
+        tone_file(tmp_path, f"loop_{setting}.dat", quiescent, (3e-7, low[0], low[1], 1.6e-7))
     post.fullscale(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["class_a_q2_pct"]) == pytest.approx(25.0, rel=1e-3)
     assert float(lines["class_a_q4_pct"]) == pytest.approx(25.0, rel=1e-3)
+
+
+def test_class_a_needs_the_quiet_time(tmp_path):
+    for setting in ("q2", "q4"):
+        loop_file(tmp_path, f"loop_{setting}.dat", [(3e-7, 1.6e-7, 1.6e-7, 1.6e-7)] * 3)
+    with pytest.raises(measure.MeasureError, match="too few"):
+        post.fullscale(tmp_path)
 
 
 def test_missing_file_fails(tmp_path):
@@ -129,7 +146,7 @@ def test_channel_needs_a_release(tmp_path):
 
 
 def test_channel_transimpedance_and_level(tmp_path, capsys):
-    time = np.linspace(0, 750e-6, 40000)
+    time = np.linspace(0, 634e-6, 40000)
     clamp = np.where(time < 530e-6, 1.8, 0.0)
     out = 0.9 + 0.02 + np.where(time > 530e-6, 5e6 * 10e-9 * np.sin(2 * math.pi * 20e3 * time), 0.0)
     bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
@@ -137,13 +154,29 @@ def test_channel_transimpedance_and_level(tmp_path, capsys):
     post.channel(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["zt_mohm"]) == pytest.approx(5.0, rel=0.01)
+    assert float(lines["zt_release_mohm"]) == pytest.approx(5.0, rel=0.01)
     assert float(lines["mid_error_mv"]) == pytest.approx(20.0, abs=0.5)
     assert float(lines["release_us"]) == pytest.approx(530.0, abs=0.1)
     assert lines["release_clocks"] == "514"
 
 
-def test_channel_needs_two_periods_after_settling(tmp_path):
-    time = np.linspace(0, 720e-6, 40000)
+def test_channel_takes_the_two_periods_after_release(tmp_path, capsys):
+    time = np.linspace(0, 750e-6, 40000)
+    clamp = np.where(time < 530e-6, 1.8, 0.0)
+    # 4 MOhm in the first period, 6 MOhm in the second, then 3 MOhm 40 mV higher
+    zt = np.select([time <= 530e-6, time < 580e-6, time < 630e-6], [0.0, 4e6, 6e6], 3e6)
+    out = 0.9 + 0.02 + np.where(time >= 630e-6, 0.04, 0.0) + zt * 10e-9 * np.sin(2 * math.pi * 20e3 * time)
+    bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
+    write(tmp_path, "channel.dat", CHANNEL_HEADER, channel_rows(time, out, clamp, bias_ok))
+    post.channel(tmp_path)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["zt_mohm"]) == pytest.approx(5.0, rel=0.01)
+    assert float(lines["zt_release_mohm"]) == pytest.approx(5.0, rel=0.01)
+    assert float(lines["mid_error_mv"]) == pytest.approx(20.0, abs=0.5)
+
+
+def test_channel_needs_two_periods_after_release(tmp_path):
+    time = np.linspace(0, 625e-6, 40000)
     clamp = np.where(time < 530e-6, 1.8, 0.0)
     out = 0.9 + np.where(time > 530e-6, 5e6 * 10e-9 * np.sin(2 * math.pi * 20e3 * time), 0.0)
     bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
@@ -221,20 +254,37 @@ def write_startup(folder, rows_40, rows_20):
 
 
 def test_startup_known_answer(tmp_path, capsys):
-    write_startup(tmp_path, startup_rows(), startup_rows(dip=0.01))
+    write_startup(tmp_path, startup_rows(), startup_rows(dip=0.01, y1_ratio=1.01, imbalance=0.01, bias=20e-9))
     post.startup(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["enable_error_mv"]) == pytest.approx(30.0, abs=0.1)
     assert float(lines["ok_low_us_20na"]) == 0.0
-    assert float(lines["nut_mv"]) == pytest.approx(40.0, rel=1e-3)
+    assert float(lines["nut_40na_mv"]) == pytest.approx(40.0, rel=1e-3)
+    assert float(lines["nut_20na_mv"]) == pytest.approx(40.0, rel=1e-3)
+    assert float(lines["y2_40na_na"]) == pytest.approx(240.0, rel=1e-3)
+    assert float(lines["y2_20na_na"]) == pytest.approx(120.0, rel=1e-3)
+    assert float(lines["y1_error_40na_pct"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(lines["y1_error_20na_pct"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(lines["balance_40na_pct"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(lines["balance_20na_pct"]) == pytest.approx(1.0, rel=1e-3)
     assert float(lines["y1_error_pct"]) == pytest.approx(3.0, rel=1e-3)
-    assert float(lines["y2_na"]) == pytest.approx(240.0, rel=1e-3)
     assert float(lines["balance_pct"]) == pytest.approx(2.0, rel=1e-3)
+
+
+# y1 worse at one current and the balance at the other, in both orders
+@pytest.mark.parametrize("ratios, imbalances", [((1.03, 1.045), (0.035, 0.02)), ((1.045, 1.03), (0.02, 0.035))])
+def test_startup_takes_the_worse_current(tmp_path, capsys, ratios, imbalances):
+    write_startup(tmp_path, startup_rows(y1_ratio=ratios[0], imbalance=imbalances[0]),
+                  startup_rows(y1_ratio=ratios[1], imbalance=imbalances[1], bias=20e-9))
+    post.startup(tmp_path)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["y1_error_pct"]) == pytest.approx(4.5, rel=1e-3)
+    assert float(lines["balance_pct"]) == pytest.approx(3.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("dips", [(0.03, 0.045), (0.045, 0.03)])
 def test_startup_takes_the_worse_enable_error(tmp_path, capsys, dips):
-    write_startup(tmp_path, startup_rows(dip=dips[0]), startup_rows(dip=dips[1]))
+    write_startup(tmp_path, startup_rows(dip=dips[0]), startup_rows(dip=dips[1], bias=20e-9))
     post.startup(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["enable_error_mv"]) == pytest.approx(45.0, abs=0.1)
@@ -242,7 +292,7 @@ def test_startup_takes_the_worse_enable_error(tmp_path, capsys, dips):
 
 @pytest.mark.parametrize("y1_ratio", [1.04, 1 / 1.04])
 def test_startup_error_is_positive_either_side(tmp_path, capsys, y1_ratio):
-    write_startup(tmp_path, startup_rows(y1_ratio=y1_ratio, imbalance=-0.02), startup_rows())
+    write_startup(tmp_path, startup_rows(y1_ratio=y1_ratio, imbalance=-0.02), startup_rows(bias=20e-9))
     post.startup(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["y1_error_pct"]) == pytest.approx(100 * abs(y1_ratio - 1), rel=1e-3)
@@ -250,14 +300,14 @@ def test_startup_error_is_positive_either_side(tmp_path, capsys, y1_ratio):
 
 
 def test_bias_ok_drop_is_timed(tmp_path, capsys):
-    write_startup(tmp_path, startup_rows(), startup_rows(ok_gap=(300e-6, 312e-6)))
+    write_startup(tmp_path, startup_rows(), startup_rows(ok_gap=(300e-6, 312e-6), bias=20e-9))
     post.startup(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["ok_low_us_20na"]) == pytest.approx(12.0, abs=0.1)
 
 
 def test_bias_ok_that_never_rises_counts_from_enable(tmp_path, capsys):
-    write_startup(tmp_path, startup_rows(), startup_rows(ok_rise=1.0))
+    write_startup(tmp_path, startup_rows(), startup_rows(ok_rise=1.0, bias=20e-9))
     post.startup(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["ok_low_us_20na"]) == pytest.approx(630.0, abs=0.1)
@@ -270,8 +320,23 @@ def test_startup_missing_run_fails(tmp_path):
 
 
 def test_startup_garbled_run_fails(tmp_path):
-    write_startup(tmp_path, startup_rows(), startup_rows())
+    write_startup(tmp_path, startup_rows(), startup_rows(bias=20e-9))
     (tmp_path / "startup_20.dat").write_text("time v(vdd)\n0 1.8\n1e-6 nan\n")
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_20na_run_cut_before_the_calibration_fails(tmp_path):
+    rows = startup_rows(bias=20e-9)
+    write_startup(tmp_path, startup_rows(), rows[rows[:, 0] < 590e-6])
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_20na_run_without_calibration_step_fails(tmp_path):
+    rows = startup_rows(bias=20e-9)
+    rows[:, 11] = 0.41
+    write_startup(tmp_path, startup_rows(), rows)
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
 
@@ -279,7 +344,7 @@ def test_startup_garbled_run_fails(tmp_path):
 def test_startup_without_release_fails(tmp_path):
     rows = startup_rows()
     rows[:, 4] = rows[:, 1]
-    write_startup(tmp_path, rows, startup_rows())
+    write_startup(tmp_path, rows, startup_rows(bias=20e-9))
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
 
@@ -333,3 +398,94 @@ def test_channel_without_clock_columns_fails(tmp_path):
     write(tmp_path, "channel.dat", ["time", "out", "clamp", "vdd"], rows)
     with pytest.raises(measure.MeasureError):
         post.channel(tmp_path)
+
+
+def overload_file(folder, index, shift=0.0, y1_ratio=1.0, dip=0.0, stop=1.2e-3):
+    """An overload run: the case's photocurrent, the output 0.3 V away during the event and back
+    to shift from its level 100 us later, y1 at y1_ratio of I_q, vlo dipping by dip at the event."""
+    _, before, during, after = post.OVERLOAD[index]
+    time = np.arange(0, stop, 1e-6)
+    event, end = 20e-6, 46e-6
+    photo = np.where(time < event, before, np.where(time < end - 1e-6, during, after))
+    settled = time[np.nonzero(photo != after)[0][-1] + 1]
+    out = np.where(time < event, 0.9, np.where(time < settled + 100e-6, 1.2, 0.9 + shift))
+    vlo = np.where((time >= event) & (time < end), 0.35 - dip, 0.35)
+    gate = {net: 0.5 + SLOPE * math.log(ratio) for net, ratio in (("c1", 1.05 * y1_ratio), ("iq", 1.0))}
+    rows = [[t, i, o, 0.8, v, 0.0, 0.0, v + gate["c1"], 0.8, v + gate["iq"], 0.5, 0.5 - SLOPE * math.log(4)]
+            for t, i, o, v in zip(time, photo, out, vlo)]
+    header = ["time", "i(vph)", "v(out)", "v(xa.sum)", "v(xa.xcore.vlo)", "v(xa.xcore.n1)", "v(xa.xcore.n2)",
+              "v(xa.xcore.c1)", "v(xa.xcore.c2)", "v(xa.iq)", "v(cal0)", "v(cal1)"]
+    write(folder, f"overload_{index}.dat", header, rows)
+
+
+def overload_figures(folder, capsys):
+    post.overload(folder)
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_overload_known_answer(tmp_path, capsys):
+    for index in post.OVERLOAD:
+        overload_file(tmp_path, index, shift=-0.005, y1_ratio=1.03, dip=0.04)
+    figures = overload_figures(tmp_path, capsys)
+    assert figures["out_recovery_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["y1_recovery_pct"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vlo_step_mv"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(100.0, abs=1.5)
+
+
+@pytest.mark.parametrize("worst", [1, 4])
+def test_overload_takes_the_worst_case(tmp_path, capsys, worst):
+    for index in post.OVERLOAD:
+        overload_file(tmp_path, index, shift=0.012 if index == worst else 0.002,
+                      y1_ratio=0.96 if index == worst else 1.01, dip=0.07 if index == worst else 0.02)
+    figures = overload_figures(tmp_path, capsys)
+    assert figures["out_recovery_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["y1_recovery_pct"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["vlo_step_mv"] == pytest.approx(70.0 if worst == 4 else 20.0, rel=1e-3)
+
+
+def test_overload_refuses_another_case(tmp_path):
+    for index in post.OVERLOAD:
+        overload_file(tmp_path, index)
+    overload_file(tmp_path, 3)
+    (tmp_path / "overload_4.dat").write_text((tmp_path / "overload_3.dat").read_text())
+    with pytest.raises(measure.MeasureError, match="step_up"):
+        post.overload(tmp_path)
+
+
+def test_overload_needs_the_recovery_time(tmp_path):
+    for index in post.OVERLOAD:
+        overload_file(tmp_path, index, stop=0.9e-3)
+    with pytest.raises(measure.MeasureError, match="early"):
+        post.overload(tmp_path)
+
+
+def test_overload_missing_run_fails(tmp_path):
+    for index in (1, 2, 3):
+        overload_file(tmp_path, index)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        post.overload(tmp_path)
+
+
+def forced_files(folder, worst=None):
+    for section in (1, 2):
+        for bias in (20, 40, 60):
+            for setting in (0, 2, 3):
+                ratio = 1.08 if (section, bias, setting) == worst else 1.01
+                loop_file(folder, f"forced_{section}_{bias}_{setting}.dat", [(3e-7, 1.05 * ratio * 1.6e-7, 2e-7, 1.6e-7)])
+
+
+@pytest.mark.parametrize("worst", [(1, 20, 0), (2, 60, 3)])
+def test_forced_names_the_worst_run(tmp_path, capsys, worst):
+    forced_files(tmp_path, worst)
+    post.forced(tmp_path)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["y1_error_pct"]) == pytest.approx(8.0, rel=1e-3)
+    assert (int(lines["worst_section"]), int(lines["worst_bias_na"]), int(lines["worst_qsel"])) == worst
+
+
+def test_forced_needs_every_run(tmp_path):
+    forced_files(tmp_path)
+    (tmp_path / "forced_2_40_2.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="17 of 18"):
+        post.forced(tmp_path)
