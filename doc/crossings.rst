@@ -19,54 +19,54 @@ ac
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
 Corner      Setting                       f0_khz q      zt_peak_mohm min_current_na y1_error_pct cascode_vds_mv Rows
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
-ff_hot      iback=160n ibias=20n qsel=0.0 10     0.4903 1.05         72.22          2.387        837.5              
-ff_hot      iback=160n ibias=20n qsel=1.0 10.06  0.9865 2.17         65.5           2.423        875.4              
-ff_hot      iback=160n ibias=20n qsel=2.0 10.06  2.038  4.544        62.72          2.457        896.5          met 
-ff_hot      iback=160n ibias=20n qsel=3.0 10.04  4.297  9.813        61.46          2.448        907.8              
-ff_hot      iback=160n ibias=60n qsel=0.0 26.22  0.5301 1.002        241.1          1.38         595.9              
-ff_hot      iback=160n ibias=60n qsel=1.0 28.3   1.003  2.064        241.1          1.407        666.9              
-ff_hot      iback=160n ibias=60n qsel=2.0 29     2.031  4.325        241            1.42         709.2          met 
-ff_hot      iback=160n ibias=60n qsel=3.0 29.16  4.383  9.431        241            1.426        732.8              
-ff_hot      iback=20n ibias=20n qsel=0.0  9.93   0.4808 1.059        79.94          2.085        906.6              
-ff_hot      iback=20n ibias=20n qsel=1.0  10.07  0.9664 2.19         79.9           2.144        957.2              
-ff_hot      iback=20n ibias=20n qsel=2.0  10.08  1.983  4.568        79.88          2.169        987.4          met 
-ff_hot      iback=20n ibias=20n qsel=3.0  10.07  4.13   9.741        79.87          2.183        1004               
-ff_hot      iback=20n ibias=60n qsel=0.0  25.68  0.5248 1.002        236.7          1.342        635.1              
-ff_hot      iback=20n ibias=60n qsel=1.0  28.04  0.9906 2.062        241.2          1.356        716.5              
-ff_hot      iback=20n ibias=60n qsel=2.0  28.84  1.997  4.315        241.2          1.366        767.1          met 
-ff_hot      iback=20n ibias=60n qsel=3.0  29.02  4.259  9.353        241.2          1.372        780.4              
-ff_hot_1v7  iback=160n ibias=20n qsel=0.0 7.675  0.4978 1.361        71.19          2.266        642.2              
-ff_hot_1v7  iback=160n ibias=20n qsel=1.0 7.818  0.9863 2.804        64.51          2.299        679.7              
-ff_hot_1v7  iback=160n ibias=20n qsel=2.0 7.846  2.016  5.825        61.75          2.174        700.9          met 
-ff_hot_1v7  iback=160n ibias=20n qsel=3.0 7.842  4.208  12.41        60.48          2.293        711.9              
-ff_hot_1v7  iback=160n ibias=60n qsel=0.0 19.39  0.5493 1.271        239            1.282        400.9              
-ff_hot_1v7  iback=160n ibias=60n qsel=1.0 21.61  1.01   2.595        238.9          1.308        471.7              
-ff_hot_1v7  iback=160n ibias=60n qsel=2.0 22.54  2.009  5.387        238.9          1.321        513.8          met 
-ff_hot_1v7  iback=160n ibias=60n qsel=3.0 22.78  4.186  11.5         238.9          1.327        537.3              
-ff_hot_1v7  iback=20n ibias=20n qsel=0.0  7.624  0.4878 1.374        78.99          1.989        711.4              
-ff_hot_1v7  iback=20n ibias=20n qsel=1.0  7.824  0.9665 2.833        78.95          2.044        761.7              
-ff_hot_1v7  iback=20n ibias=20n qsel=2.0  7.866  1.964  5.876        78.94          2.069        791.7          met 
-ff_hot_1v7  iback=20n ibias=20n qsel=3.0  7.87   4.034  12.36        78.93          2.077        808.5              
-ff_hot_1v7  iback=20n ibias=60n qsel=0.0  19.05  0.5421 1.272        231.2          1.248        440.2              
-ff_hot_1v7  iback=20n ibias=60n qsel=1.0  21.43  0.9966 2.598        239.1          1.261        521.4              
-ff_hot_1v7  iback=20n ibias=60n qsel=2.0  22.42  1.977  5.389        239.1          1.271        571.8          met 
-ff_hot_1v7  iback=20n ibias=60n qsel=3.0  22.68  4.081  11.45        239.1          1.276        583.5              
-ss_cold_low iback=160n ibias=20n qsel=0.0 12.37  0.492  0.8637       83.19          1.905        272.3              
-ss_cold_low iback=160n ibias=20n qsel=1.0 12.47  0.9804 1.772        73.61          1.862        302.9              
-ss_cold_low iback=160n ibias=20n qsel=2.0 12.46  2.01   3.685        69.19          1.84         319.9          met 
-ss_cold_low iback=160n ibias=20n qsel=3.0 12.44  4.227  7.893        67.18          1.832        328.9              
-ss_cold_low iback=160n ibias=60n qsel=0.0 32.11  0.5395 0.8266       252.2          2.553        67.65              
-ss_cold_low iback=160n ibias=60n qsel=1.0 34.82  1.01   1.696        252.2          2.54         125.6              
-ss_cold_low iback=160n ibias=60n qsel=2.0 35.81  2.021  3.522        252.2          2.529        160.4          met 
-ss_cold_low iback=160n ibias=60n qsel=3.0 36.03  4.23   7.578        252.2          2.524        179.7              
-ss_cold_low iback=20n ibias=20n qsel=0.0  12.14  0.4751 0.8624       76.48          2.166        328.6              
-ss_cold_low iback=20n ibias=20n qsel=1.0  12.43  0.9536 1.779        83.36          2.094        369                
-ss_cold_low iback=20n ibias=20n qsel=2.0  12.48  1.948  3.692        83.34          2.061        393            met 
-ss_cold_low iback=20n ibias=20n qsel=3.0  12.48  4.042  7.827        83.34          2.057        406.5              
-ss_cold_low iback=20n ibias=60n qsel=0.0  30.89  0.5292 0.8337       158.5          2.483        79.22              
-ss_cold_low iback=20n ibias=60n qsel=1.0  34.37  0.9912 1.691        252.1          2.517        163.5              
-ss_cold_low iback=20n ibias=60n qsel=2.0  35.55  1.979  3.507        252.2          2.524        189.7          met 
-ss_cold_low iback=20n ibias=60n qsel=3.0  35.83  4.102  7.502        252.2          2.525        201                
+ff_hot      iback=160n ibias=20n qsel=0.0 9.972  0.4909 1.043        72.85          2.384        834.8              
+ff_hot      iback=160n ibias=20n qsel=1.0 10.02  0.9884 2.161        65.66          2.421        871.2              
+ff_hot      iback=160n ibias=20n qsel=2.0 10.01  2.042  4.529        62.73          2.457        891.3          met 
+ff_hot      iback=160n ibias=20n qsel=3.0 9.992  4.288  9.771        61.4           2.446        902.1              
+ff_hot      iback=160n ibias=60n qsel=0.0 26.02  0.5279 0.9861       241.1          1.385        594.1              
+ff_hot      iback=160n ibias=60n qsel=1.0 28.01  0.9999 2.041        241            1.412        662.1              
+ff_hot      iback=160n ibias=60n qsel=2.0 28.67  2.025  4.286        241            1.425        702.6          met 
+ff_hot      iback=160n ibias=60n qsel=3.0 28.81  4.314  9.339        241            1.431        725.1              
+ff_hot      iback=20n ibias=20n qsel=0.0  9.889  0.48   1.052        79.93          2.083        900.6              
+ff_hot      iback=20n ibias=20n qsel=1.0  10.03  0.9647 2.179        79.89          2.142        948.7              
+ff_hot      iback=20n ibias=20n qsel=2.0  10.05  1.977  4.548        79.88          2.166        977.3          met 
+ff_hot      iback=20n ibias=20n qsel=3.0  10.05  4.104  9.683        79.87          2.181        993.3              
+ff_hot      iback=20n ibias=60n qsel=0.0  25.33  0.5181 0.9843       214            1.359        631.1              
+ff_hot      iback=20n ibias=60n qsel=1.0  27.7   0.9809 2.036        241.2          1.366        709.1              
+ff_hot      iback=20n ibias=60n qsel=2.0  28.51  1.976  4.265        241.1          1.374        757.6          met 
+ff_hot      iback=20n ibias=60n qsel=3.0  28.7   4.154  9.211        241.1          1.379        769.6              
+ff_hot_1v7  iback=160n ibias=20n qsel=0.0 7.647  0.4986 1.351        71.87          2.263        639.7              
+ff_hot_1v7  iback=160n ibias=20n qsel=1.0 7.778  0.9883 2.791        64.67          2.297        675.8              
+ff_hot_1v7  iback=160n ibias=20n qsel=2.0 7.8    2.023  5.809        61.72          2.313        695.8          met 
+ff_hot_1v7  iback=160n ibias=20n qsel=3.0 7.796  4.25   12.41        60.41          2.285        706.5              
+ff_hot_1v7  iback=160n ibias=60n qsel=0.0 19.22  0.5476 1.249        239            1.289        399.8              
+ff_hot_1v7  iback=160n ibias=60n qsel=1.0 21.36  1.007  2.566        238.9          1.314        467.4              
+ff_hot_1v7  iback=160n ibias=60n qsel=2.0 22.25  2.003  5.339        238.9          1.327        507.7          met 
+ff_hot_1v7  iback=160n ibias=60n qsel=3.0 22.48  4.12   11.36        238.9          1.331        530.1              
+ff_hot_1v7  iback=20n ibias=20n qsel=0.0  7.589  0.4869 1.364        78.98          1.987        705.6              
+ff_hot_1v7  iback=20n ibias=20n qsel=1.0  7.793  0.9646 2.819        78.94          2.043        753.4              
+ff_hot_1v7  iback=20n ibias=20n qsel=2.0  7.84   1.959  5.851        78.93          2.067        781.8          met 
+ff_hot_1v7  iback=20n ibias=20n qsel=3.0  7.848  4.03   12.32        78.92          2.075        797.7              
+ff_hot_1v7  iback=20n ibias=60n qsel=0.0  18.73  0.535  1.249        206            1.268        436.7              
+ff_hot_1v7  iback=20n ibias=60n qsel=1.0  21.14  0.9873 2.565        239            1.273        514.4              
+ff_hot_1v7  iback=20n ibias=60n qsel=2.0  22.13  1.954  5.329        239            1.28         562.7          met 
+ff_hot_1v7  iback=20n ibias=60n qsel=3.0  22.4   3.995  11.27        239            1.285        573                
+ss_cold_low iback=160n ibias=20n qsel=0.0 12.33  0.4926 0.8563       83.2           1.916        267.6              
+ss_cold_low iback=160n ibias=20n qsel=1.0 12.4   0.9822 1.761        73.9           1.874        296.4              
+ss_cold_low iback=160n ibias=20n qsel=2.0 12.39  2.015  3.667        69.24          1.853        312.4          met 
+ss_cold_low iback=160n ibias=20n qsel=3.0 12.37  4.269  7.877        67.14          1.846        320.8              
+ss_cold_low iback=160n ibias=60n qsel=0.0 31.75  0.5351 0.8082       252.2          2.548        63.65              
+ss_cold_low iback=160n ibias=60n qsel=1.0 34.36  1.004  1.669        252.2          2.543        117.9              
+ss_cold_low iback=160n ibias=60n qsel=2.0 35.31  2.01   3.476        252.2          2.535        150.7          met 
+ss_cold_low iback=160n ibias=60n qsel=3.0 35.51  4.181  7.471        252.1          2.531        168.8              
+ss_cold_low iback=20n ibias=20n qsel=0.0  12.07  0.473  0.8566       73.23          2.173        320.1              
+ss_cold_low iback=20n ibias=20n qsel=1.0  12.38  0.9505 1.766        83.36          2.106        357.7              
+ss_cold_low iback=20n ibias=20n qsel=2.0  12.44  1.938  3.668        83.34          2.076        380.1          met 
+ss_cold_low iback=20n ibias=20n qsel=3.0  12.45  4.026  7.773        83.34          2.074        392.6              
+ss_cold_low iback=20n ibias=60n qsel=0.0  29.47  0.5114 0.8262       132.2          2.52         54.02              
+ss_cold_low iback=20n ibias=60n qsel=1.0  33.81  0.9762 1.662        252.1          2.516        149.5              
+ss_cold_low iback=20n ibias=60n qsel=2.0  35.02  1.946  3.454        252.1          2.529        176            met 
+ss_cold_low iback=20n ibias=60n qsel=3.0  35.34  4.049  7.387        252.2          2.532        186.8              
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
 
 thd
@@ -75,9 +75,9 @@ thd
 =========== ==================== ======= ============== ====
 Corner      Setting              thd_dbc min_current_na Rows
 =========== ==================== ======= ============== ====
-ff_hot      iback=160n ibias=60n -44.72  218.4          met 
-ff_hot_1v7  iback=160n ibias=60n -43.73  208.2          met 
-ss_cold_low iback=160n ibias=60n -46.08  234.5          met 
+ff_hot      iback=160n ibias=60n -43.81  218.2          met 
+ff_hot_1v7  iback=160n ibias=60n -43.15  207.8          met 
+ss_cold_low iback=160n ibias=60n -44.39  234.3          met 
 =========== ==================== ======= ============== ====
 
 fullscale
@@ -86,12 +86,12 @@ fullscale
 =========== ========= ============== ============== ====
 Corner      Setting   class_a_q2_pct class_a_q4_pct Rows
 =========== ========= ============== ============== ====
-ff_hot      ibias=20n 74.08          83.03          met 
-ff_hot      ibias=40n 26.01          21.02          met 
-ff_hot_1v7  ibias=20n 76.78          83.6           met 
-ff_hot_1v7  ibias=40n 5.09e-06       84.72          miss
-ss_cold_low ibias=20n 65.28          78.79          met 
-ss_cold_low ibias=40n 31.21          43.72          met 
+ff_hot      ibias=20n 74.11          83.08          met 
+ff_hot      ibias=40n 27.12          22.54          met 
+ff_hot_1v7  ibias=20n 76.97          82.88          met 
+ff_hot_1v7  ibias=40n 47.32          62.96          met 
+ss_cold_low ibias=20n 65.15          77.35          met 
+ss_cold_low ibias=40n 31.69          43.93          met 
 =========== ========= ============== ============== ====
 
 core
@@ -100,9 +100,9 @@ core
 =========== ======= ====== ===== ====
 Corner      Setting f0_khz q     Rows
 =========== ======= ====== ===== ====
-ff_hot      nominal 19.67  2.029 met 
-ff_hot_1v7  nominal 15.5   1.995 met 
-ss_cold_low nominal 24.68  1.997 met 
+ff_hot      nominal 19.54  2.032 met 
+ff_hot_1v7  nominal 15.39  1.998 met 
+ss_cold_low nominal 24.46  2     met 
 =========== ======= ====== ===== ====
 
 rgc_loop
@@ -155,9 +155,20 @@ startup
 =========== ======= =============== ============== ============ =========== ====
 Corner      Setting enable_error_mv ok_low_us_20na y1_error_pct balance_pct Rows
 =========== ======= =============== ============== ============ =========== ====
-ff_hot      nominal 18.63           0              1.771        0.03596     met 
-ff_hot_1v7  nominal 15.36           0              1.77         0.1067      met 
-ss_cold_low nominal 28.06           0              2.333        0.03222     met 
+ff_hot      nominal 18.63           0              2.801        0.164       met 
+ff_hot_1v7  nominal 15.36           0              1.856        0.3266      met 
+ss_cold_low nominal 28.06           0              2.262        0.1468      met 
 =========== ======= =============== ============== ============ =========== ====
 
-Runs marked miss: 1.
+overload
+--------
+
+=========== ======= =============== =============== =========== ====
+Corner      Setting out_recovery_mv y1_recovery_pct vlo_step_mv Rows
+=========== ======= =============== =============== =========== ====
+ff_hot      nominal 1.055           2.482           69.56       met 
+ff_hot_1v7  nominal 2.95            2.854           68.28       met 
+ss_cold_low nominal 0.5428          2.449           59.13       met 
+=========== ======= =============== =============== =========== ====
+
+Runs marked miss: 0.
