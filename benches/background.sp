@@ -13,7 +13,7 @@ foreach level 20 100 160
   alterparam hold = 1
   reset
   tran 1u 300u 0 2u
-  foreach net c1 c2 vlo n1 n2 k1 k2 f1 f2
+  foreach net c1 c2 vlo n1 n2 k1 k2 f1 f2 s1 s2 vref lr h1 h2 vcb
     let final = v(xa.xcore.$net)[length(v(xa.xcore.$net)) - 1]
     alterparam guess_$net = $&final
   end

@@ -1,6 +1,6 @@
 core: current gain of the bandpass core alone at I_B = 40 nA, Q = 2, 100 nA background
 .option num_threads=1
-.option itl1=1000
+.option itl1=1000 gmin=1e-15
 
 vdd vdd 0 {vdd}
 xcore vdd 0 iin isig idamp iq vbp rst rst_b lbp_core
@@ -31,6 +31,9 @@ rrstb rstb_s rst_b 1k
 .nodeset v(xcore.c1)={guess_c1} v(xcore.c2)={guess_c2} v(xcore.vlo)={guess_vlo} v(xcore.n1)={guess_n1}
 .nodeset v(xcore.n2)={guess_n2} v(xcore.k1)={guess_k1} v(xcore.k2)={guess_k2} v(xcore.f1)={guess_f1}
 .nodeset v(xcore.f2)={guess_f2} v(iin)={guess_iin} v(iq)={guess_iq} v(vbp)={guess_vbp}
+.param guess_s1=0.02 guess_s2=0.02 guess_vref=0.95 guess_lr=0.3 guess_h1=0.55 guess_h2=0.55 guess_vcb=1
+.nodeset v(xcore.s1)={guess_s1} v(xcore.s2)={guess_s2} v(xcore.vref)={guess_vref} v(xcore.lr)={guess_lr}
+.nodeset v(xcore.h1)={guess_h1} v(xcore.h2)={guess_h2} v(xcore.vcb)={guess_vcb}
 
 .control
 set wr_singlescale
@@ -39,7 +42,7 @@ set wr_vecnames
 alterparam hold = 1
 reset
 tran 1u 300u 0 2u
-foreach net c1 c2 vlo n1 n2 k1 k2 f1 f2
+foreach net c1 c2 vlo n1 n2 k1 k2 f1 f2 s1 s2 vref lr h1 h2 vcb
   let final = v(xcore.$net)[length(v(xcore.$net)) - 1]
   alterparam guess_$net = $&final
 end

@@ -12,10 +12,9 @@ iph pd 0 dc {iback*scale} sin({iback*scale} {tone*scale} 20k 300u)
 set wr_singlescale
 set wr_vecnames
 
-* each setting is one transient from the reset, which rst and byp hold for 20 us; the tone starts
-* at 300 us and the quiescent currents are taken just before it, with no operating point in
-* between, because at ff, 1.7 V, 70 C the operating point from the release's guesses failed and
-* ngspice's fallback left the core away from its equilibrium
+* Each setting is one transient from the reset (rst and byp held for 20 us), the quiescent
+* currents taken in the 20 us before the tone starts at 300 us. At ff, 1.7 V, 70 C the operating
+* point from the release's guesses failed, and ngspice's fallback left the core off its equilibrium.
 alterparam hold = 1
 
 * q = 2: 120 nA p-p on 60 nA

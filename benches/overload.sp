@@ -13,10 +13,11 @@ iph photo 0 pwl(0 {level0} {t_event} {level0} {t_event + edge} {level1} {t_event
 set wr_singlescale
 set wr_vecnames
 
-* pulses to 620 nA on 20 nA at I_B = 40 nA, Q = 2, and background steps of 1 us between 160 nA
-* and 20 nA at I_B = 20 nA, Q = 4; each run is one transient from the reset, which rst and byp
-* hold for 20 us, because the operating point from the release's guesses failed at ff, 1.7 V, 70 C
-* and ngspice's fallback left the core away from its equilibrium
+* cases 1 and 2: pulses to 620 nA on 20 nA at I_B = 40 nA, Q = 2
+* cases 3 and 4: background steps of 1 us between 160 nA and 20 nA at I_B = 20 nA, Q = 4
+* Each case is one transient from the reset (rst and byp held for 20 us) with no operating point
+* in between. At ff, 1.7 V, 70 C the operating point from the release's guesses failed, and
+* ngspice's fallback left the core off its equilibrium.
 foreach case 1 2 3 4
   destroy all
   set width = 25

@@ -2,7 +2,10 @@
 .param ibias=40n iback=100n
 
 * the loops of the core and the output stage need more newton iterations than the default 100
-.option itl1=1000
+* With the default gmin of 1 pS, or without guesses at the cascode and limiter nodes, the operating
+* point failed in some mismatch samples at ss_cold and ff_hot even from the release's guesses, and
+* ngspice's transient fallback left the core off its equilibrium.
+.option itl1=1000 gmin=1e-15
 
 vdd vdd 0 {vdd}
 ib vdd ib dc {ibias}
@@ -26,6 +29,9 @@ ical1 vdd cal1 dc 40n
 .nodeset v(xa.xcore.n1)={guess_n1} v(xa.xcore.n2)={guess_n2} v(xa.xcore.k1)={guess_k1} v(xa.xcore.k2)={guess_k2}
 .nodeset v(xa.xcore.f1)={guess_f1} v(xa.xcore.f2)={guess_f2} v(xa.sum)={guess_sum} v(xa.iq)={guess_iq}
 .nodeset v(xa.vbp)={guess_vbp} v(xa.isig)={guess_isig} v(out)={guess_out}
+.param guess_s1=0.02 guess_s2=0.02 guess_vref=0.95 guess_lr=0.3 guess_h1=0.55 guess_h2=0.55 guess_vcb=1
+.nodeset v(xa.xcore.s1)={guess_s1} v(xa.xcore.s2)={guess_s2} v(xa.xcore.vref)={guess_vref} v(xa.xcore.lr)={guess_lr}
+.nodeset v(xa.xcore.h1)={guess_h1} v(xa.xcore.h2)={guess_h2} v(xa.xcore.vcb)={guess_vcb}
 
 * controls through 1 kohm, as the controller leaves them after release; qsel picks the damping group
 .param qsel=2 sel3={qsel==0} sel2={qsel==1} sel1={qsel==2} sel0={qsel==3}

@@ -99,7 +99,7 @@ def errors_db(freq, model, transistor, at=CHECKED):
 FAILED = re.compile(r"^\s*(error|fatal)|aborted", re.IGNORECASE | re.MULTILINE)
 
 
-def ngspice(folder, name, text, outputs):
+def ngspice(folder, name, text, outputs, fallback_allowed=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
@@ -107,6 +107,8 @@ def ngspice(folder, name, text, outputs):
     logged = (folder / f"{name}.log").read_text()
     if done.returncode != 0 or FAILED.search(logged):
         raise measure.MeasureError(f"{folder / name}.log: ngspice failed")
+    if post.FALLBACK in logged and not fallback_allowed:
+        raise measure.MeasureError(f"{folder / name}.log: the operating point fell back to a transient op")
     for output in outputs:
         if not (folder / output).is_file():
             raise measure.MeasureError(f"{folder / output}: not written")
@@ -212,12 +214,19 @@ def main():
         q_setting[qsel] = fit_response(*read_record(folder / f"ac_q{qsel}" / "ac.dat"))["q"]
 
     # mismatch spread over fixed seeds
+    # a sample whose operating point fell back to ngspice's transient op is off its equilibrium,
+    # so it is counted and left out of the spread
     spread = {"f0": [], "q": []}
+    fallbacks = 0
     for seed in range(1, SAMPLES + 1):
         sample = folder / f"ac_seed_{seed}"
         sample.mkdir(parents=True, exist_ok=True)
         (sample / "header.spice").write_text(mismatch_header(header, seed))
-        ngspice(sample, "ac", transistor_deck("ac", sample / "header.spice", netlist), ["ac.dat"])
+        ngspice(sample, "ac", transistor_deck("ac", sample / "header.spice", netlist), ["ac.dat"],
+                fallback_allowed=True)
+        if post.FALLBACK in (sample / "ac.log").read_text():
+            fallbacks += 1
+            continue
         result = measure.bandpass(*read_record(sample / "ac.dat"))
         spread["f0"].append(result["f0"])
         spread["q"].append(result["q"])
@@ -250,6 +259,8 @@ def main():
     post.emit("ib_exponent", alpha)
     for qsel, value in q_setting.items():
         post.emit(f"q_{qsel:02b}", value)
+    print(f"spread_samples = {len(spread['f0'])}")
+    print(f"spread_fallbacks = {fallbacks}")
     post.emit("f0_sigma_pct", spread_pct(spread["f0"]))
     post.emit("q_sigma_pct", spread_pct(spread["q"]))
     post.emit("error_10k_db", errors[0])

@@ -88,7 +88,21 @@ def cascode_headroom(folder, name="loop.dat"):
     return min(float(volts[f"xa.xcore.k{k}"][0] - volts[f"xa.xcore.h{k}"][0]) for k in (1, 2))
 
 
+FALLBACK = "Transient op started"
+
+
+def converged(folder, name="run.log"):
+    """Fails where ngspice's operating point fell back to its transient op, which leaves the
+    core off its equilibrium without an error."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    if FALLBACK in path.read_text(errors="replace"):
+        raise measure.MeasureError(f"{path}: the operating point fell back to a transient op")
+
+
 def ac(folder):
+    converged(folder)
     _, data = read(folder, "ac.dat", 2)
     result = measure.bandpass(data[:, 0], data[:, 1])
     emit("f0_khz", result["f0"] / 1e3)
@@ -100,6 +114,7 @@ def ac(folder):
 
 
 def core(folder):
+    converged(folder)
     _, data = read(folder, "ac.dat", 2)
     result = measure.bandpass(data[:, 0], data[:, 1])
     emit("f0_khz", result["f0"] / 1e3)
@@ -108,6 +123,7 @@ def core(folder):
 
 
 def tune(folder):
+    converged(folder)
     f0 = {}
     for bias in (20, 60):
         _, data = read(folder, f"tune_{bias}.dat", 2)
@@ -118,6 +134,7 @@ def tune(folder):
 
 
 def background(folder):
+    converged(folder)
     gains = []
     for level in (20, 100, 160):
         _, data = read(folder, f"bg_{level}.dat", 2)
@@ -128,6 +145,7 @@ def background(folder):
 
 
 def thd(folder, f=10e3):
+    converged(folder)
     _, data = read(folder, "thd.dat", 2)
     emit("thd_dbc", measure.thd_dbc(data[:, 0], data[:, 1], f, periods=4))
     emit("min_current_na", min_current(folder) * 1e9)
@@ -153,6 +171,7 @@ def contributions(folder, name="contributions.txt"):
 
 
 def noise(folder):
+    converged(folder)
     _, density = read(folder, "noise.dat", 2)
     _, response = read(folder, "ac.dat", 2)
     rms, f0 = measure.input_noise(density[:, 0], density[:, 1], response[:, 0], response[:, 1])

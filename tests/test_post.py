@@ -33,8 +33,26 @@ def loop_file(folder, name, rows):
     write(folder, name, ["index"] + [f"v({net})" for net in NETS], table)
 
 
+def converged_log(folder, text="Note: Dynamic gmin stepping completed\n"):
+    (folder / "run.log").write_text(text)
+
+
+def test_operating_point_that_converged_passes(tmp_path):
+    converged_log(tmp_path)
+    post.converged(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "Warning: source stepping failed\nNote: Transient op started\n"])
+def test_operating_point_fallback_or_missing_log_fails(tmp_path, text):
+    if text is not None:
+        converged_log(tmp_path, text)
+    with pytest.raises(measure.MeasureError):
+        post.converged(tmp_path)
+
+
 @pytest.mark.parametrize("gains", [(4.0e6, 4.4e6, 4.2e6), (4.4e6, 4.0e6, 4.2e6), (4.2e6, 4.2e6, 4.0e6)])
 def test_background_spread_in_any_order(tmp_path, gains, capsys):
+    converged_log(tmp_path)
     for level, gain in zip((20, 100, 160), gains):
         write(tmp_path, f"bg_{level}.dat", ["frequency", "zt"], response(gain))
         loop_file(tmp_path, f"loop_{level}.dat", [(3e-7, 1.7e-7, 2e-7, 1.6e-7)])
@@ -186,6 +204,7 @@ def test_channel_needs_two_periods_after_release(tmp_path):
 
 
 def test_core_centre_frequency_and_q(tmp_path, capsys):
+    converged_log(tmp_path)
     write(tmp_path, "ac.dat", ["frequency", "gain"], response(1.9, f0=19.5e3, q=2.0))
     post.core(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
