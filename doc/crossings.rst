@@ -19,54 +19,54 @@ ac
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
 Corner      Setting                       f0_khz q      zt_peak_mohm min_current_na y1_error_pct cascode_vds_mv Rows
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
-ff_hot      iback=160n ibias=20n qsel=0.0 9.972  0.4909 1.043        72.85          2.384        834.8              
-ff_hot      iback=160n ibias=20n qsel=1.0 10.02  0.9884 2.161        65.66          2.421        871.2              
-ff_hot      iback=160n ibias=20n qsel=2.0 10.01  2.042  4.529        62.73          2.457        891.3          met 
-ff_hot      iback=160n ibias=20n qsel=3.0 9.992  4.288  9.771        61.4           2.446        902.1              
+ff_hot      iback=160n ibias=20n qsel=0.0 9.968  0.4908 1.043        72.79          2.38         834.9              
+ff_hot      iback=160n ibias=20n qsel=1.0 10.02  0.9884 2.161        65.6           2.416        871.2              
+ff_hot      iback=160n ibias=20n qsel=2.0 10     2.042  4.529        62.68          2.453        891.4          met 
+ff_hot      iback=160n ibias=20n qsel=3.0 9.988  4.286  9.768        61.35          2.44         902.2              
 ff_hot      iback=160n ibias=60n qsel=0.0 26.02  0.5279 0.9861       241.1          1.385        594.1              
-ff_hot      iback=160n ibias=60n qsel=1.0 28.01  0.9999 2.041        241            1.412        662.1              
-ff_hot      iback=160n ibias=60n qsel=2.0 28.67  2.025  4.286        241            1.425        702.6          met 
-ff_hot      iback=160n ibias=60n qsel=3.0 28.81  4.314  9.339        241            1.431        725.1              
-ff_hot      iback=20n ibias=20n qsel=0.0  9.889  0.48   1.052        79.93          2.083        900.6              
-ff_hot      iback=20n ibias=20n qsel=1.0  10.03  0.9647 2.179        79.89          2.142        948.7              
-ff_hot      iback=20n ibias=20n qsel=2.0  10.05  1.977  4.548        79.88          2.166        977.3          met 
-ff_hot      iback=20n ibias=20n qsel=3.0  10.05  4.104  9.683        79.87          2.181        993.3              
-ff_hot      iback=20n ibias=60n qsel=0.0  25.33  0.5181 0.9843       214            1.359        631.1              
-ff_hot      iback=20n ibias=60n qsel=1.0  27.7   0.9809 2.036        241.2          1.366        709.1              
+ff_hot      iback=160n ibias=60n qsel=1.0 28.01  0.9999 2.041        241            1.411        662.1              
+ff_hot      iback=160n ibias=60n qsel=2.0 28.66  2.025  4.286        241            1.425        702.6          met 
+ff_hot      iback=160n ibias=60n qsel=3.0 28.81  4.314  9.339        241            1.43         725.2              
+ff_hot      iback=20n ibias=20n qsel=0.0  9.885  0.48   1.052        79.9           2.082        900.7              
+ff_hot      iback=20n ibias=20n qsel=1.0  10.03  0.9646 2.179        79.86          2.141        948.8              
+ff_hot      iback=20n ibias=20n qsel=2.0  10.05  1.977  4.548        79.84          2.165        977.4          met 
+ff_hot      iback=20n ibias=20n qsel=3.0  10.04  4.102  9.681        79.83          2.179        993.3              
+ff_hot      iback=20n ibias=60n qsel=0.0  25.32  0.5181 0.9843       214            1.359        631.1              
+ff_hot      iback=20n ibias=60n qsel=1.0  27.7   0.9809 2.036        241.1          1.365        709.1              
 ff_hot      iback=20n ibias=60n qsel=2.0  28.51  1.976  4.265        241.1          1.374        757.6          met 
-ff_hot      iback=20n ibias=60n qsel=3.0  28.7   4.154  9.211        241.1          1.379        769.6              
-ff_hot_1v7  iback=160n ibias=20n qsel=0.0 7.647  0.4986 1.351        71.87          2.263        639.7              
-ff_hot_1v7  iback=160n ibias=20n qsel=1.0 7.778  0.9883 2.791        64.67          2.297        675.8              
-ff_hot_1v7  iback=160n ibias=20n qsel=2.0 7.8    2.023  5.809        61.72          2.313        695.8          met 
-ff_hot_1v7  iback=160n ibias=20n qsel=3.0 7.796  4.25   12.41        60.41          2.285        706.5              
-ff_hot_1v7  iback=160n ibias=60n qsel=0.0 19.22  0.5476 1.249        239            1.289        399.8              
+ff_hot      iback=20n ibias=60n qsel=3.0  28.7   4.153  9.21         241.1          1.378        769.6              
+ff_hot_1v7  iback=160n ibias=20n qsel=0.0 7.646  0.4986 1.351        71.86          2.259        639.7              
+ff_hot_1v7  iback=160n ibias=20n qsel=1.0 7.777  0.9883 2.791        64.65          2.293        675.8              
+ff_hot_1v7  iback=160n ibias=20n qsel=2.0 7.799  2.023  5.809        61.7           2.309        695.8          met 
+ff_hot_1v7  iback=160n ibias=20n qsel=3.0 7.795  4.25   12.41        60.39          2.281        706.5              
+ff_hot_1v7  iback=160n ibias=60n qsel=0.0 19.22  0.5476 1.249        239            1.288        399.8              
 ff_hot_1v7  iback=160n ibias=60n qsel=1.0 21.36  1.007  2.566        238.9          1.314        467.4              
-ff_hot_1v7  iback=160n ibias=60n qsel=2.0 22.25  2.003  5.339        238.9          1.327        507.7          met 
+ff_hot_1v7  iback=160n ibias=60n qsel=2.0 22.25  2.003  5.339        238.9          1.326        507.7          met 
 ff_hot_1v7  iback=160n ibias=60n qsel=3.0 22.48  4.12   11.36        238.9          1.331        530.1              
-ff_hot_1v7  iback=20n ibias=20n qsel=0.0  7.589  0.4869 1.364        78.98          1.987        705.6              
-ff_hot_1v7  iback=20n ibias=20n qsel=1.0  7.793  0.9646 2.819        78.94          2.043        753.4              
-ff_hot_1v7  iback=20n ibias=20n qsel=2.0  7.84   1.959  5.851        78.93          2.067        781.8          met 
-ff_hot_1v7  iback=20n ibias=20n qsel=3.0  7.848  4.03   12.32        78.92          2.075        797.7              
-ff_hot_1v7  iback=20n ibias=60n qsel=0.0  18.73  0.535  1.249        206            1.268        436.7              
-ff_hot_1v7  iback=20n ibias=60n qsel=1.0  21.14  0.9873 2.565        239            1.273        514.4              
+ff_hot_1v7  iback=20n ibias=20n qsel=0.0  7.588  0.4869 1.364        78.97          1.986        705.6              
+ff_hot_1v7  iback=20n ibias=20n qsel=1.0  7.792  0.9646 2.819        78.94          2.041        753.4              
+ff_hot_1v7  iback=20n ibias=20n qsel=2.0  7.839  1.959  5.85         78.92          2.066        781.8          met 
+ff_hot_1v7  iback=20n ibias=20n qsel=3.0  7.847  4.031  12.32        78.91          2.074        797.7              
+ff_hot_1v7  iback=20n ibias=60n qsel=0.0  18.73  0.5349 1.249        206            1.268        436.7              
+ff_hot_1v7  iback=20n ibias=60n qsel=1.0  21.14  0.9873 2.565        239            1.272        514.4              
 ff_hot_1v7  iback=20n ibias=60n qsel=2.0  22.13  1.954  5.329        239            1.28         562.7          met 
 ff_hot_1v7  iback=20n ibias=60n qsel=3.0  22.4   3.995  11.27        239            1.285        573                
-ss_cold_low iback=160n ibias=20n qsel=0.0 12.33  0.4926 0.8563       83.2           1.916        267.6              
-ss_cold_low iback=160n ibias=20n qsel=1.0 12.4   0.9822 1.761        73.9           1.874        296.4              
-ss_cold_low iback=160n ibias=20n qsel=2.0 12.39  2.015  3.667        69.24          1.853        312.4          met 
-ss_cold_low iback=160n ibias=20n qsel=3.0 12.37  4.269  7.877        67.14          1.846        320.8              
-ss_cold_low iback=160n ibias=60n qsel=0.0 31.75  0.5351 0.8082       252.2          2.548        63.65              
-ss_cold_low iback=160n ibias=60n qsel=1.0 34.36  1.004  1.669        252.2          2.543        117.9              
-ss_cold_low iback=160n ibias=60n qsel=2.0 35.31  2.01   3.476        252.2          2.535        150.7          met 
-ss_cold_low iback=160n ibias=60n qsel=3.0 35.51  4.181  7.471        252.1          2.531        168.8              
-ss_cold_low iback=20n ibias=20n qsel=0.0  12.07  0.473  0.8566       73.23          2.173        320.1              
-ss_cold_low iback=20n ibias=20n qsel=1.0  12.38  0.9505 1.766        83.36          2.106        357.7              
-ss_cold_low iback=20n ibias=20n qsel=2.0  12.44  1.938  3.668        83.34          2.076        380.1          met 
-ss_cold_low iback=20n ibias=20n qsel=3.0  12.45  4.026  7.773        83.34          2.074        392.6              
-ss_cold_low iback=20n ibias=60n qsel=0.0  29.47  0.5114 0.8262       132.2          2.52         54.02              
-ss_cold_low iback=20n ibias=60n qsel=1.0  33.81  0.9762 1.662        252.1          2.516        149.5              
-ss_cold_low iback=20n ibias=60n qsel=2.0  35.02  1.946  3.454        252.1          2.529        176            met 
-ss_cold_low iback=20n ibias=60n qsel=3.0  35.34  4.049  7.387        252.2          2.532        186.8              
+ss_cold_low iback=160n ibias=20n qsel=0.0 12.33  0.4926 0.8563       83.23          1.915        267.6              
+ss_cold_low iback=160n ibias=20n qsel=1.0 12.41  0.9822 1.761        73.94          1.874        296.4              
+ss_cold_low iback=160n ibias=20n qsel=2.0 12.4   2.016  3.668        69.27          1.853        312.3          met 
+ss_cold_low iback=160n ibias=20n qsel=3.0 12.37  4.268  7.877        67.17          1.846        320.7              
+ss_cold_low iback=160n ibias=60n qsel=0.0 31.75  0.5351 0.8082       252.2          2.548        63.6               
+ss_cold_low iback=160n ibias=60n qsel=1.0 34.37  1.004  1.669        252.2          2.543        117.8              
+ss_cold_low iback=160n ibias=60n qsel=2.0 35.32  2.01   3.476        252.2          2.535        150.6          met 
+ss_cold_low iback=160n ibias=60n qsel=3.0 35.52  4.18   7.47         252.2          2.53         168.8              
+ss_cold_low iback=20n ibias=20n qsel=0.0  12.07  0.473  0.8566       73.24          2.173        320                
+ss_cold_low iback=20n ibias=20n qsel=1.0  12.39  0.9505 1.766        83.39          2.106        357.7              
+ss_cold_low iback=20n ibias=20n qsel=2.0  12.44  1.939  3.668        83.37          2.076        380            met 
+ss_cold_low iback=20n ibias=20n qsel=3.0  12.45  4.025  7.773        83.37          2.074        392.5              
+ss_cold_low iback=20n ibias=60n qsel=0.0  29.47  0.5114 0.8263       132.2          2.52         53.94              
+ss_cold_low iback=20n ibias=60n qsel=1.0  33.81  0.9762 1.662        252.2          2.515        149.5              
+ss_cold_low iback=20n ibias=60n qsel=2.0  35.03  1.946  3.454        252.2          2.529        175.9          met 
+ss_cold_low iback=20n ibias=60n qsel=3.0  35.35  4.048  7.387        252.2          2.532        186.8              
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
 
 thd
@@ -76,7 +76,7 @@ thd
 Corner      Setting              thd_dbc min_current_na Rows
 =========== ==================== ======= ============== ====
 ff_hot      iback=160n ibias=60n -43.81  218.2          met 
-ff_hot_1v7  iback=160n ibias=60n -43.15  207.8          met 
+ff_hot_1v7  iback=160n ibias=60n -43.15  207.9          met 
 ss_cold_low iback=160n ibias=60n -44.39  234.3          met 
 =========== ==================== ======= ============== ====
 
@@ -86,12 +86,12 @@ fullscale
 =========== ========= ============== ============== ====
 Corner      Setting   class_a_q2_pct class_a_q4_pct Rows
 =========== ========= ============== ============== ====
-ff_hot      ibias=20n 74.11          83.08          met 
-ff_hot      ibias=40n 27.12          22.54          met 
+ff_hot      ibias=20n 74.1           83.08          met 
+ff_hot      ibias=40n 27.11          22.55          met 
 ff_hot_1v7  ibias=20n 76.97          82.88          met 
 ff_hot_1v7  ibias=40n 47.32          62.96          met 
-ss_cold_low ibias=20n 65.15          77.35          met 
-ss_cold_low ibias=40n 31.69          43.93          met 
+ss_cold_low ibias=20n 65.16          77.35          met 
+ss_cold_low ibias=40n 31.71          43.96          met 
 =========== ========= ============== ============== ====
 
 core
@@ -101,7 +101,7 @@ core
 Corner      Setting f0_khz q     Rows
 =========== ======= ====== ===== ====
 ff_hot      nominal 19.54  2.032 met 
-ff_hot_1v7  nominal 15.39  1.998 met 
+ff_hot_1v7  nominal 15.38  1.998 met 
 ss_cold_low nominal 24.46  2     met 
 =========== ======= ====== ===== ====
 
@@ -166,9 +166,9 @@ overload
 =========== ======= =============== =============== =========== ====
 Corner      Setting out_recovery_mv y1_recovery_pct vlo_step_mv Rows
 =========== ======= =============== =============== =========== ====
-ff_hot      nominal 1.055           2.482           69.56       met 
-ff_hot_1v7  nominal 2.95            2.854           68.28       met 
-ss_cold_low nominal 0.5428          2.449           59.13       met 
+ff_hot      nominal 1.051           2.48            69.58       met 
+ff_hot_1v7  nominal 2.941           2.851           68.28       met 
+ss_cold_low nominal 0.5436          2.449           59.11       met 
 =========== ======= =============== =============== =========== ====
 
 Runs marked miss: 0.
