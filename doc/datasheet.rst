@@ -18,7 +18,7 @@ transistor runs of the same corner. The controller's figures come from Icarus
 and from the kit's OpenROAD flow.
 
 Every figure is from one clean-clone run of ``bash .ci/run``, which runs
-``signoff run signoff/llano_shaper.toml`` (commit ea8fd4a). Each figure names its
+``signoff run signoff/llano_shaper.toml`` (commit 2039092). Each figure names its
 bench, and ``make bench-NAME CORNER=...`` runs that bench alone. Unless a
 table says otherwise the benches run at I_B = 40 nA, Q setting 10 and 100 nA
 of background.
@@ -159,12 +159,12 @@ while en is low. After a two-flop synchroniser the counter runs from 0.
      - Q = 0.5
      - high
      - high
-   * - 256 to 447
+   * - 256 to 383
      - low
      - Q = 0.5
      - high
      - high
-   * - 448 to 479
+   * - 384 to 479
      - low
      - qsel
      - high
@@ -187,8 +187,9 @@ at 20 us and drives the sequence above from the bench, with no initial
 conditions. Between enable and release the clamped output stays within
 14.5 mV of half the supply at tt, 26.8 mV at ss_cold and 18.6 mV at ff_hot,
 the worse of I_B = 40 nA and 20 nA, and at I_B = 20 nA bias_ok does not fall
-once it has risen. After release y1 is within 0.5%, 2.1% and 1.8% of I_q, and
-the net charge current into C2 is below 0.05% of the lossless sink.
+once it has risen. After release y1 is within 0.5%, 2.3% and 2.8% of I_q, and
+the net charge current into C2 is below 0.4% of the lossless sink, the worse
+of I_B = 40 nA and 20 nA in each case.
 
 Performance
 -----------
@@ -206,45 +207,45 @@ Each row is at the three corners, with the core extracted.
      - Limit
    * - f0, kHz (ac)
      - extracted
-     - 19.78
-     - 19.15
-     - 19.69
+     - 19.62
+     - 18.98
+     - 19.54
      - 14 to 26
    * - Q at setting 10 (ac)
      - extracted
-     - 2.00
+     - 1.99
      - 1.98
-     - 2.02
+     - 2.01
      - 1.6 to 2.4
    * - peak transimpedance, MOhm (ac)
      - extracted
-     - 4.59
-     - 4.67
-     - 4.45
+     - 4.56
+     - 4.63
+     - 4.42
      -
    * - f0(60 nA)/f0(20 nA) (tune)
      - extracted
-     - 2.852
-     - 2.834
-     - 2.871
+     - 2.829
+     - 2.805
+     - 2.851
      - 2.7 to 3.3
    * - THD, 120 nA p-p at 10 kHz, dBc (thd)
      - extracted
+     - -37.6
      - -37.8
-     - -38.1
      - -37.3
      - -34 at most
    * - gain spread over background, dB (background)
      - extracted
-     - 0.016
-     - 0.003
-     - 0.017
+     - 0.002
+     - 0.020
+     - 0.001
      - 1 at most
    * - class-A margin at Q = 2 / Q = 4, % (fullscale)
      - extracted
-     - 28.0 / 20.3
-     - 30.3 / 24.7
-     - 26.0 / 21.0
+     - 29.1 / 21.9
+     - 31.6 / 26.1
+     - 27.1 / 22.6
      - 10 at least
    * - output-stage phase margin, deg (tia_loop)
      - schematic
@@ -266,18 +267,18 @@ Each row is at the three corners, with the core extracted.
      - 50 at most
    * - f0 of the core alone, kHz (core)
      - extracted
-     - 19.92
-     - 19.51
-     - 19.67
+     - 19.78
+     - 19.34
+     - 19.54
      - 14 to 26
 
-At tt only, with the core extracted: input-referred noise 137.3 pA over 1 kHz
+At tt only, with the core extracted: input-referred noise 137.6 pA over 1 kHz
 to 100 kHz (noise), which gives 49.8 dB of dynamic range for a 120 nA p-p tone,
-and a supply current of 20.6 uA with I_B excluded (supply). Over the 30
-mismatch samples (ac, extracted) f0 ranges from 16.79 kHz to 22.79 kHz and Q
-from 1.88 to 2.19.
+and a supply current of 20.9 uA with I_B excluded (supply). Over the 30
+mismatch samples (ac, extracted) f0 ranges from 17.95 kHz to 22.17 kHz and Q
+from 1.81 to 2.22.
 
-The stretch goals are not met: THD is -37.3 dBc against -46 dBc, and the
+The stretch goals are not met: THD is -37.6 dBc at tt against -46 dBc, and the
 dynamic range 49.8 dB against 54 dB.
 
 The transimpedance over I_B and the Q settings comes from the model bench's
@@ -298,15 +299,15 @@ photocurrent noiseless. Grouped by block, the input-referred contributions over
    * - Block
      - pA rms
    * - lbp_core
-     - 118.7
+     - 119.0
    * - rgc_input
-     - 51.6
+     - 51.5
    * - qbias_bank
-     - 41.1
+     - 41.3
    * - tia_out
-     - 15.7
+     - 15.8
    * - total
-     - 137.3
+     - 137.6
 
 Most of the core's share is the shot noise of the loop devices, the input
 diode and the output copy of y1 first, which only a larger integrator current
@@ -319,8 +320,10 @@ Whole channel
 
 The channel bench runs the IP with its controller as kit cells: power-down
 until en rises at 5 us, the start-up sequence, release, and a 20 nA p-p tone
-at 20 kHz on 100 nA of background, with a 1 MHz clock of 0.5 ns edges through
-1 kOhm.
+at 20 kHz on 100 nA of background, with a clock of 0.5 ns edges through
+1 kOhm at 1.1 MHz, the top of its range, which leaves the least time to settle
+before release. The run ends two tone periods after release, and the
+transimpedance and the output level are taken over those two periods.
 
 .. list-table::
    :header-rows: 1
@@ -331,30 +334,25 @@ at 20 kHz on 100 nA of background, with a 1 MHz clock of 0.5 ns edges through
      - ff_hot
      - Limit
    * - release, us
-     - 528.5
-     - 528.5
-     - 527.5
+     - 481.4
+     - 482.3
+     - 481.4
      -
    * - rising clock edges from bias_ok to release
      - 514
      - 514
      - 514
      - 513 to 515
-   * - transimpedance at 20 kHz, MOhm
-     - 4.58
-     - 4.62
-     - 4.44
+   * - transimpedance at 20 kHz over the two periods after release, MOhm
+     - 4.39
+     - 4.34
+     - 4.27
      - 4 to 6 at tt
    * - output after release, less half the supply, mV
-     - 11.2
-     - 5.5
-     - 14.3
+     - 10.9
+     - 5.1
+     - 14.1
      - -100 to 100
-   * - transimpedance over the first two periods, MOhm
-     - 4.40
-     - 4.36
-     - 4.29
-     - 4 to 6 at tt
    * - largest error over the first 50 us after enable, mV
      - 15.2
      - 33.1
@@ -365,6 +363,54 @@ The bench places step breakpoints in the 2 ns after each rising clock edge,
 without which ngspice miscounted the kit cells' counter (see the design notes).
 
 .. image:: channel.png
+
+Overload recovery
+-----------------
+
+The channel recovers by itself from an overload of its input, with no
+enable cycle. Each follower sink of the core has a 27 kOhm limiter in its
+source, so that an overload which takes a state current through zero cannot
+leave a section latched, and a source follower holds the loops' common rail
+vlo when a fast change of background pulls on it.
+
+The overload bench releases the analog channel from its reset state and then
+applies one of four events. Two are photocurrent pulses from 20 nA to 620 nA,
+ten times the full-scale amplitude, for 25 us and 100 us with 1 us edges at
+I_B = 40 nA and Q = 2. Two are background steps in 1 us from 160 nA to 20 nA
+and from 20 nA to 160 nA at I_B = 20 nA and Q = 4. Each figure is the worst of
+the events it applies to (core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (overload)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - output 1 ms after the event, from its level before, mV
+     - 0.85
+     - 1.06
+     - 1.05
+     - 20 at most
+   * - y1 1 ms after the event, from I_q, %
+     - 0.67
+     - 2.45
+     - 2.48
+     - 5 at most
+   * - largest excursion of vlo on a background step, mV
+     - 66.9
+     - 58.4
+     - 69.6
+     - 100 at most
+   * - time until the output stays within 20 mV of its level before, us
+     - 381
+     - 390
+     - 386
+     -
+
+The pulses settle within 180 us and the background steps within 390 us, the
+longer time being the envelope of the Q = 4 setting at I_B = 20 nA.
 
 Behavioural model
 -----------------
@@ -408,61 +454,65 @@ compiled model with those parameters and compares the two responses.
      - ff_hot
    * - f0, kHz
      - fit to extracted
-     - 19.86
-     - 19.30
-     - 19.72
+     - 19.73
+     - 19.16
+     - 19.59
    * - Q at setting 10
      - fit to extracted
-     - 2.00
-     - 1.97
-     - 2.02
+     - 1.99
+     - 1.96
+     - 2.01
    * - Q at settings 00, 01, 11
      - fit to extracted
-     - 0.48, 0.97, 4.24
-     - 0.49, 0.97, 4.15
-     - 0.48, 0.98, 4.34
+     - 0.48, 0.97, 4.22
+     - 0.48, 0.96, 4.12
+     - 0.48, 0.97, 4.33
    * - Z_T, MOhm
      - fit to extracted
-     - 4.73
-     - 4.87
-     - 4.53
+     - 4.70
+     - 4.83
+     - 4.50
    * - output pole f_p, kHz
      - fit to extracted
-     - 81.6
-     - 66.1
-     - 104.2
+     - 79.4
+     - 64.0
+     - 101.2
    * - largest error of the fit from 2 kHz to 200 kHz, dB
      - fit to extracted
-     - 0.24
-     - 0.26
-     - 0.21
-   * - alpha
-     - fit to extracted
-     - 0.970
-     - 0.969
-     - 0.971
-   * - sigma of f0 / of Q over ten samples, %
-     - extracted
-     - 7.5 / 3.6
-     - 7.7 / 4.0
-     - 7.0 / 3.3
-   * - model against transistors at 10 and 40 kHz, dB
-     - model
-     - 0.002
-     - 0.010
-     - 0.009
-   * - the same at I_B = 20 nA and 60 nA, dB
-     - model
-     - 0.11
+     - 0.14
      - 0.11
      - 0.14
+   * - alpha
+     - fit to extracted
+     - 0.962
+     - 0.959
+     - 0.964
+   * - sigma of f0 / of Q over the mismatch samples, %
+     - extracted
+     - 5.0 / 4.8
+     - 5.2 / 5.1
+     - 4.9 / 4.7 (nine samples)
+   * - model against transistors at 10 and 40 kHz, dB
+     - model
+     - 0.001
+     - 0.005
+     - 0.005
+   * - the same at I_B = 20 nA and 60 nA, dB
+     - model
+     - 0.09
+     - 0.09
+     - 0.11
 
-The row model_agreement holds the error at 10 and 40 kHz to 1 dB at every
+At ff_hot one of the ten mismatch samples (seed 3) is left out of the spread,
+because its operating point fell back to ngspice's transient op, which leaves
+the core off its equilibrium (design notes, Operating point of the mismatch
+samples). The row model_agreement holds the error at 10 and 40 kHz to 1 dB at every
 corner. The model's card for each corner is written to
 llano_shaper.model in the bench's run folder. The planted damping fault
 (the nominal damping group drawn with half its units) moves the model's Q:
 the model bench at tt on a copy with that patch fitted Q = 4.27 and
-Z_T = 10.1 MOhm, and the q row fails under it in every sign-off run.
+Z_T = 10.1 MOhm with the core before its limiters (not rerun since), and the q
+row fails under it in every sign-off run.
 
 Four-tone record
 ----------------
@@ -485,20 +535,22 @@ checks the model's claim.
      - ff_hot
    * - model, 2 ms
      - model
-     - -61.1
-     - -61.5
-     - -60.1
+     - -60.7
+     - -60.9
+     - -59.9
    * - transistors, 200 us
      - extracted
-     - -61.4
+     - -60.7
      - not run
      - not run
 
-The model gives the largest product and most lines within 3 dB of the
-transistors, but it puts the lines at 30 kHz and 60 kHz 17 dB and 19 dB low. Each is a
-sum and a difference product of opposite sign, which cancel in the model's
-input terms but not in the input mirror, whose distortion depends on the
-current's recent past (design notes, Model).
+In the record made with the core before its limiters, the model gave the
+largest product and most lines within 3 dB of the transistors, but put the
+lines at 30 kHz and 60 kHz 17 dB and 19 dB low. The lines have not been
+compared line by line since. Each of those two is a sum and a difference
+product of opposite sign, which cancel in the model's input terms but not in
+the input mirror, whose distortion depends on the current's recent past
+(design notes, Model).
 
 .. image:: fourtone.png
 
@@ -522,17 +574,17 @@ sky130_fd_sc_hd cells. The channel bench runs that netlist at transistor level.
      - 0
      - 0
    * - worst setup slack, slow and fast, 5% derate, ns (logic_flow)
-     - 9.054
+     - 9.047
      - 0 at least
    * - worst hold slack, slow and fast, 5% derate, ns (logic_flow)
-     - 0.113
+     - 0.112
      - 0 at least
    * - routing and antenna violations (logic_flow)
      - 0
      - 0
 
 The controller bench (tb/llano_ctrl_tb.sv) compares every output with its own
-table of the sequence on both sides of clocks 256, 448, 480 and 512, at each
+table of the sequence on both sides of clocks 256, 384, 480 and 512, at each
 qsel setting, with a qsel change in each phase, en dropped at clock 300, en
 high through power-up with bias_ok low, and the clock stopped at clock 470 for
 200 us. It runs on the RTL and on the gate netlist with the kit's cell models.
@@ -542,8 +594,7 @@ The flow is the kit's OpenROAD flow for the sky130hd platform
 (ss, 100 C, 1.60 V, maximum wiring) and fast (ff, -40 C, 1.95 V, minimum
 wiring) corners, one at a time, with the clock at 1.1 MHz. en, bias_ok and
 qsel are asynchronous and bounded to 10 ns. The worst setup slack is that
-bound on en to bias_en; between registers it is 903.9 ns at slow. The worst hold
-slack is between the qsel synchroniser's stages at the fast corner.
+bound on en to bias_en. The worst hold slack is at the fast corner.
 
 .. list-table::
    :header-rows: 1
@@ -553,13 +604,13 @@ slack is between the qsel synchroniser's stages at the fast corner.
    * - die
      - 60 um by 60 um (core area 48.8 um by 49.0 um)
    * - standard cells, without taps and fill
-     - 101 (77 after synthesis, with port buffers, clock buffers and hold delay cells added by the flow)
+     - 100 (72 after synthesis, with port buffers, clock buffers and hold delay cells added by the flow)
    * - cell area
-     - 1206 um2
+     - 1190 um2
    * - setup slack slow / fast, ns
-     - 9.054 / 9.643
+     - 9.047 / 9.641
    * - hold slack slow / fast, ns
-     - 0.594 / 0.113
+     - 0.591 / 0.112
 
 .. image:: llano_ctrl_layout.png
 
@@ -573,8 +624,10 @@ extracted netlist. The loop devices are 10 um fingers in pairs that share a
 drain, mirrored about each island's centre with dummy fingers at the row ends.
 One deep n-well holds five p-well islands, one for each source net (vlo, n1,
 n2, h1, h2), each tied to its source. The two integrating capacitors are one
-array of column-interleaved units inside a ring of dummies. The core occupies
-522 um by 362 um (0.189 mm2). Area is reported only.
+array of column-interleaved units inside a ring of dummies. The follower
+sinks with their limiters, the vlo follower and its replica sit in the
+substrate row beside xm_lo. The core occupies 526 um by 362 um (0.190 mm2).
+Area is reported only.
 
 .. image:: lbp_core_layout.png
 
@@ -597,13 +650,6 @@ Limitations
 In power-down the booster of rgc_input has no bias, so its output floats and
 the photocurrent still reaches the core's input. The output is held by the
 clamp divider meanwhile.
-
-The lossless section has a second stable state, with c2 near the follower's
-source n2 and the lossless sink in triode. The reset sequence precharges both
-capacitors to the quiescent level, and the release reached the intended state
-in every run that was checked, but a disturbance that drives c2 down to n2
-would hold the filter there until the next enable. The design notes give the
-details.
 
 The plots are written by ``doc/plots.py`` from the run folders of the last
 ``signoff run``.

@@ -110,22 +110,111 @@ Second stable state of the lossless section
    n2 at 0.16 V, the follower xm_fa2 off, its sink xm_fb2 fully on and the
    lossless sink xm_y2 in triode carrying microamperes that the charge mirror
    supplies. A 100 nA input pulse applied in that state decays back to it,
-   so the state is stable. The reset sequence precharges c1 and c2 to the
-   quiescent level, and from there the release reached the intended state in
-   every run that was checked: the three sign-off corners, the 30 mismatch
-   samples of the ac bench, and the crossing whose operating point fell into
-   the second state (ff, 1.7 V, 70 C). Newton from fixed initial guesses does not: it reached the
-   second state in 10 of 30 mismatch samples. The benches now find their
-   operating point the way the controller releases the channel. A transient
-   holds rst and byp for 20 us and settles for 280 us, and its final node
-   voltages become the initial guesses of the operating point. The state
-   itself stays in the design; the circuit has no path that pulls it back
-   once it is entered, so a disturbance that drives c2 down to n2 holds the
-   filter until the next enable. See the review table. One crossing still
-   falls into the second state: the fullscale bench at ff, 1.7 V, 70 C with
-   high passives reaches it from the guesses of its own release transient,
-   whose last point is the intended state (crossings record, the one run
-   marked miss).
+   so the state is stable. Newton from fixed initial guesses reached it in 10
+   of 30 mismatch samples, so the benches find their operating point the way
+   the controller releases the channel. A transient holds rst and byp for
+   20 us and settles for 280 us, and its final node voltages become the
+   initial guesses of the operating point. The reset sequence precharges c1
+   and c2 to the quiescent level, and from there every release that was
+   checked reached the intended state.
+
+   The overload bench then showed that operation reaches the state too. At
+   I_B = 40 nA, Q = 2 and 20 nA of background, a photocurrent pulse to 620 nA
+   for 25 us or 100 us left out at 1.49 V at tt and 1.43 V at ss_cold, with
+   y1 at 2.5 times I_q, until the next enable. When the pulse ends y1 clips at
+   zero, xm_y2 keeps discharging c2 and z runs through zero in a finite time.
+   c2 falls to within 17 mV of n2, xm_fa2 loses its I_int, f2 goes to the
+   supply and xm_fb2 pulls n2 to 0.09 V. xm_ch2 and xm_y2 then both ask for
+   microamperes. The pmos charge mirror gives at most 11.4 uA (its diode at
+   1.69 V of source-gate voltage), while xm_y2, in triode on c2, sinks all of
+   it. With vlo held by an ideal source in the bench the pulse latched the
+   section just the same, so the collapse of vlo is not the cause. The
+   attempts, on the schematic core with the overload bench and with a run
+   that starts from the latched state forced by initial conditions, at tt,
+   ss_cold, ff_hot and the two crossings, I_B = 20, 40 and 60 nA and qsel 00,
+   10 and 11:
+
+   - Both follower sinks at w = 0.42, l = 4 um. No latch at tt or ss_cold,
+     but f0 fell 4%, Q to 1.93 and noise rose to 140.5 pA (tt).
+   - xm_fb2 alone at w = 0.42 um and l = 2, 3 and 4 um. At l = 2 the pulse
+     still latched the section at ss_cold, and at l = 3 the forced start
+     stayed latched at ss, 1.7 V, I_B = 60 nA, Q = 0.5. At l = 4 the lower
+     state was gone, but a forced start with c1 low found a state with c2 at
+     the supply and y1 clipped at ff_hot and at ff, 1.7 V. The weak sink held
+     f2, and n2 with it, near 0.66 V, which is above what the gate of xm_y2
+     (iq) allows it to conduct.
+   - A limiter switched in only while f2 is near the supply, by a pmos
+     detector on f2. The section left the lower state, but at ss_cold with
+     I_B = 20 nA and Q = 4 it kept relaxing between the two states after
+     release, because each return to the full sink found the charge mirror
+     at its limit again.
+   - A limiter of about 27 kOhm (nfet w = 0.42, l = 4 um, gate on vdd) in the
+     source of the unchanged xm_fb2. The latch was gone in every case, but
+     THD fell from -37.3 dBc to -36.3 dBc at tt, the follower loop being
+     degenerated. A 1.4 kOhm limiter restored -37.2 dBc and no longer limits.
+
+   Fix. The same limiter sits in the source of both follower sinks (xm_lim1,
+   xm_lim2). Limiting xm_fb1 as well slows the collapse of c1 on an overload,
+   which evens out the two sections and brings THD back to -37.0 dBc at tt on
+   the schematic, -37.3 dBc to -37.8 dBc over the corners with the core
+   extracted. Every forced start above left the latched state, the overload
+   rows hold at every corner, and from the fixed initial guesses all 30
+   mismatch samples now reach the intended state (13 of 30 with the previous
+   core, extracted, in the same run, ``make guess-op``). Noise is 137.6 pA
+   and f0 and Q moved by less than 1% (extracted, tt). ``make forced-state``
+   starts the released channel with either capacitor forced down to its
+   follower's source at tt, ss_cold, ff_hot and both crossings, I_B = 20, 40
+   and 60 nA and qsel 00, 10 and 11. After 3 ms y1 is within 2.8% of I_q in
+   every run with the core extracted. The previous core stayed latched (y1
+   358% off at tt). A start far above the quiescent state takes longest,
+   about 1.5 ms at ff_hot, I_B = 20 nA and Q = 4, since z comes down at the
+   rate of I_q/tau while y1 is clipped.
+
+Common rail on a background step
+   vlo fell from 0.354 V to 0.048 V at tt when the background stepped from
+   160 nA to 20 nA in 1 us at I_B = 20 nA and Q = 4. The diode xm_lo only
+   sinks, and the integrating capacitors, returned to vlo, draw their
+   displacement current from it while c1 collapses. With vlo held by an ideal
+   source, that current peaked at 13.7 uA with the bare follower sinks and at
+   1.3 uA with the limiters above. A source follower xm_ls (w = 12, l = 1 um)
+   from vdd now feeds vlo. It is biased at about 240 nA by a replica of xm_lo
+   and of itself (xm_lr1, xm_lr2) fed with I_B/2 from vbp, so that its
+   quiescent current follows the loops' own. On the steps vlo now moves by
+   58 mV to 70 mV over the corners (overload bench, core extracted), against
+   100 mV allowed. The follower raises the supply current by about 0.3 uA and
+   vlo by 12 mV.
+
+Operating point at ff, 1.7 V, 70 C
+   The crossing record's fullscale miss at ff, 1.7 V, 70 C (a class-A margin
+   of 5e-6 % with the previous core, 1.6 % with the limiters) did not come
+   from the circuit. The operating point from the guesses of the release
+   transient failed there, gmin and source stepping failed as well, and
+   ngspice's transient fallback ended with c1 on n1 and vlo at 0.16 V, away
+   from equilibrium. The tone's own transient reached the intended state
+   within 200 us, but the class-A ratio was taken against the false quiescent
+   point. The overload bench, started the same way, stayed near the false
+   state for 3.5 ms. Both benches now run one transient from the reset, with
+   no operating point between the release and the tone or the event, and take
+   the quiescent currents from the 20 us before it. The fullscale figures at
+   the sign-off corners moved by less than a point of margin, and the
+   crossing now reads 47 % at Q = 2 and 63 % at Q = 4.
+
+Operating point of the mismatch samples
+   With the core extracted, the operating point from the release's guesses
+   also failed in two of the model bench's ten mismatch samples (seed 2 at
+   ss_cold, seed 3 at ff_hot), and ngspice's transient fallback ended off the
+   equilibrium again (c1 on n1, vlo near 0.17 V, a response peaking at
+   161 kHz), which put the model's f0 sigma at 106% and 130%. The release
+   transient itself ended in the intended state, and the schematic core
+   converged from the same guesses. Guesses at the limiter nodes s1 and s2
+   and at the follower's vref and lr, with gmin lowered from 1 pS to 1 fS,
+   cured seed 3 at ff_hot but not seed 2 at ss_cold. Guesses at the cascode
+   nodes h1, h2 and vcb as well cured seed 2 but not seed 3. Both sets are
+   kept, so seed 3 at ff_hot is the one sample left. The benches that take
+   an operating point now fail when ngspice falls back to its transient op,
+   and the model bench leaves such a sample out of its spread and prints
+   how many it left out. The nominal runs at every corner, the 30 samples of
+   the mismatch run at tt and every crossing converge. Not fixed further.
 
 Lossy state above I_q after release
    With the reference diode xm_q at exactly twice the loop width, y1 settled
@@ -391,6 +480,21 @@ Release at the slow and fast corners
    channel runs took about 24 minutes and the whole sign-off 26 minutes, and
    the output was released after 514 clocks at every corner.
 
+Tone envelope at release
+   With the clock at 1.1 MHz, the top of its range, and the channel bench
+   ending two tone periods after release, the transimpedance over those two
+   periods read 3.49 MOhm at tt against 4 MOhm at least (schematic core).
+   The selected damping took over at clock 448, 58 us before release at
+   1.1 MHz, and the 20 kHz tone's envelope at Q = 2 (2Q/w0, about 33 us) had
+   not caught up. The first period after release measured 2.81 MOhm and the
+   second 4.17 MOhm. At 1 MHz the same two periods gave 4.10 MOhm. The
+   earlier post-processing fitted only the second period after release, which
+   hid the shortfall. The selected damping now takes over at clock 384, so it
+   has 128 clocks before release and the Q = 0.5 phase keeps 128. That still
+   settles the states' DC at the slowest f0, 7.8 kHz at ff, 1.7 V and
+   I_B = 20 nA, where 116 us at 1.1 MHz are 5.7 envelope time constants at
+   Q = 0.5. The two periods after release now give 4.39 MOhm at tt (core extracted).
+
 Hold at the fast corner after routing
    With no hold margin in the flow, the routed controller timed alone at the
    fast corner on extracted wiring missed hold by 1 ps, on the removal check
@@ -418,7 +522,14 @@ Channel bench time
    (175 s to 182 s in a later set), because the breakpoints and the clock
    edges set the steps, not the truncation error. The kit cells' clock edges
    take most of the run, and the breakpoints that end the miscount cost about
-   16% of it. The bench is kept as it is, since none of these changes brings
-   the channel bench under 30 minutes on this machine without giving up the
-   accuracy that the count needs. CI's aim of 30 minutes is met at the speed
-   of the earlier runs and missed at this one.
+   16% of it.
+
+   The bench now clocks the controller at 1.1 MHz, the top of the clock's
+   range, and ends two tone periods after the latest release that the count
+   allows (585 us instead of 750 us), which leaves about 640 clock periods
+   to simulate instead of 750. On the schematic core at tt it took 16.6
+   minutes against 17.1 minutes for the old deck, both on a loaded machine,
+   so the saving was not measured cleanly. In the clean-clone run of commit
+   1963133 the channel runs took 17.8 minutes at tt, 18.6 minutes at ss_cold
+   and 17.1 minutes at ff_hot, and the whole of ``.ci/run`` 20.6 minutes on
+   8 cores.

@@ -7,7 +7,9 @@ round found R1 to R10 and the plan was fixed before design started. The second
 round found S1 to S3, which were built into the first cut. A review of the
 first cut, which read its netlists and benches and ran them at one corner
 each, found R11 to R18. R19 was found in the mismatch run once the core was
-drawn. Every fix is in the circuits and benches listed in the last column.
+drawn. A review of the complete channel, with short transients of the analog
+channel at the corners, found R20 to R23. Every fix is in the circuits and
+benches listed in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +51,10 @@ drawn. Every fix is in the circuits and benches listed in the last column.
      - 128 clocks of release gap did not cover the settling at low I_B and
        high Q.
      - serious
-     - Three phases: precharge for 256 clocks, 192 clocks at the Q = 0.5
-       damping, 64 clocks at the selected Q, release at clock 512.
+     - Three phases: precharge for 256 clocks, 128 clocks at the Q = 0.5
+       damping, 128 clocks at the selected Q, release at clock 512. The
+       split was 192 and 64 clocks until the channel bench ran at 1.1 MHz
+       (design notes, Tone envelope at release).
      - channel bench (release_step_mv, zt_release_mohm); controller bench
        checks each phase boundary (logic_bench row).
    * - R6
@@ -172,9 +176,39 @@ drawn. Every fix is in the circuits and benches listed in the last column.
        follower off and its sink in triode; Newton reached it from fixed
        guesses in 10 of 30 mismatch samples.
      - serious
-     - Open in the circuit. The reset precharges c1 and c2 to the quiescent
-       level, from which the release reached the intended state in every run
-       that was checked, and the benches find their operating point the same
-       way. A circuit that
-       leaves the second state is the next change to the core.
-     - startup rows; the operating-point benches print y1 against I_q.
+     - Removed with R20. The benches still find their operating point from a
+       release transient, as the controller releases the channel.
+     - overload_y1 row and its planted fault; ``make guess-op`` records 30 of
+       30 mismatch samples in the intended state from fixed guesses.
+   * - R20
+     - A photocurrent pulse to 620 nA for 25 us or 100 us on 20 nA (I_B =
+       40 nA, Q = 2) left the lossless section in the second state of R19
+       at tt and ss_cold, the output at 1.49 V until the next enable.
+     - blocking
+     - A 27 kOhm limiter in the source of each follower sink keeps the loop
+       currents within reach of the pmos charge mirrors, so the second state
+       no longer exists. Five other attempts are in the design notes.
+     - overload_out and overload_y1 rows at every corner (overload bench);
+       planted fault follower_sink_unlimited; make crossings.
+   * - R21
+     - vlo fell from 0.354 V to 0.044 V on a background step from 160 nA to
+       20 nA in 1 us (I_B = 20 nA, Q = 4), since only a diode drives it.
+     - serious
+     - A source follower biased from a replica of the rail feeds vlo, and
+       the limiters of R20 cut the current that vlo must source by ten.
+     - overload_vlo row at every corner (overload bench).
+   * - R22
+     - The clamp bench measured inside a loop over two transients, so an
+       aborted second run would print the first run's value.
+     - minor
+     - Every vector is destroyed before each run, and the figures are printed
+       only when both runs gave values, so an aborted run leaves the row
+       without a figure, which fails.
+     - clamp bench (clamp_level row).
+   * - R23
+     - The start-up rows judged y1 and the lossless balance on the I_B =
+       40 nA run only.
+     - minor
+     - Both figures are printed at I_B = 40 nA and 20 nA and the rows take
+       the worse.
+     - startup_y1 and startup_balance rows.

@@ -1,6 +1,6 @@
 # llano-shaper
 
-llano-shaper is a current-mode bandpass shaper for the photodiode channel of an optical sensor on SKY130 at 1.8 V. It filters the photocurrent directly in the log domain, so the internal voltage swings are compressed logarithmically and the channel keeps its dynamic range at a low supply and on ambient light. A regulated-cascode input holds the photodiode node, a second-order log-domain bandpass of nfet_01v8 in deep n-well shapes the current, a ratioed mirror bank sets every bias current from the bench current I_B, and a Miller two-stage transimpedance amplifier hands a mid-supply voltage to the chip's ADC. A synthesised controller holds the output clamped and the filter in reset until the bias has settled after enable.
+llano-shaper is a current-mode bandpass shaper for the photodiode channel of an optical sensor on SKY130 at 1.8 V. It filters the photocurrent directly in the log domain, so the internal voltage swings are compressed logarithmically and the channel keeps its dynamic range at a low supply and on ambient light. A regulated-cascode input holds the photodiode node, a second-order log-domain bandpass of nfet_01v8 in deep n-well shapes the current, a ratioed mirror bank sets every bias current from the bench current I_B, and a Miller two-stage transimpedance amplifier hands a mid-supply voltage to the chip's ADC. A synthesised controller holds the output clamped and the filter in reset until the bias has settled after enable. The channel recovers by itself from an overload of its input, such as a flash of light or a fast change of background, within about 0.4 ms.
 
 ```
                                    ioff
@@ -20,45 +20,48 @@ The bandpass core is drawn by `layout/lbp_core.py` and signed off alone by `sign
 
 | Block | Row | Figure, worst over corners | Limit | Bench, corners | Netlist |
 |---|---|---|---|---|---|
-| channel | f0 at I_B = 40 nA | 19.15 kHz to 19.78 kHz | 14 to 26 kHz | ac, three corners | core extracted |
-| channel | f0 over 30 mismatch samples | 16.79 kHz to 22.79 kHz | 14 to 26 kHz | ac, tt | core extracted |
-| channel | f0(60 nA) / f0(20 nA) | 2.834 to 2.871 | 2.7 to 3.3 | tune, three corners | core extracted |
-| channel | Q at the nominal setting | 1.98 to 2.02 | 1.6 to 2.4 | ac, three corners | core extracted |
-| channel | Q over 30 mismatch samples | 1.88 to 2.19 | 1.6 to 2.4 | ac, tt | core extracted |
+| channel | f0 at I_B = 40 nA | 18.98 kHz to 19.62 kHz | 14 to 26 kHz | ac, three corners | core extracted |
+| channel | f0 over 30 mismatch samples | 17.95 kHz to 22.17 kHz | 14 to 26 kHz | ac, tt | core extracted |
+| channel | f0(60 nA) / f0(20 nA) | 2.805 to 2.851 | 2.7 to 3.3 | tune, three corners | core extracted |
+| channel | Q at the nominal setting | 1.98 to 2.01 | 1.6 to 2.4 | ac, three corners | core extracted |
+| channel | Q over 30 mismatch samples | 1.81 to 2.22 | 1.6 to 2.4 | ac, tt | core extracted |
 | channel | THD, 120 nA p-p at 10 kHz on 100 nA | -37.3 dBc | -34 dBc at most | thd, three corners | core extracted |
-| channel | input-referred noise, 1 to 100 kHz | 137.3 pA | 150 pA at most | noise, tt | core extracted |
+| channel | input-referred noise, 1 to 100 kHz | 137.6 pA | 150 pA at most | noise, tt | core extracted |
 | channel | dynamic range | 49.8 dB | 49 dB at least | noise, tt | core extracted |
 | channel | passband gain over 20 to 160 nA background | 0.02 dB | 1 dB at most | background, three corners | core extracted |
-| channel | supply current, I_B excluded | 20.6 uA | 50 uA at most | supply, tt | core extracted |
-| channel | passband transimpedance after release | 4.58 MOhm | 4 to 6 MOhm | channel, tt | core extracted |
+| channel | supply current, I_B excluded | 20.9 uA | 50 uA at most | supply, tt | core extracted |
+| channel | passband transimpedance over the two tone periods after release | 4.39 MOhm | 4 to 6 MOhm | channel, tt | core extracted |
 | channel | output level after release, less half the supply | 14.3 mV | -100 to 100 mV | channel, three corners | core extracted |
 | channel | rising clock edges from bias_ok to release | 514 at every corner | 513 to 515 (own row) | channel, three corners | core extracted |
-| channel | class-A margin, full scale at f0, Q = 2 and 4 | 20.3 % | 10 % at least (own row) | fullscale, three corners | core extracted |
+| channel | class-A margin, full scale at f0, Q = 2 and 4 | 21.9 % | 10 % at least (own row) | fullscale, three corners | core extracted |
 | channel | clamped output from enable to release, less half the supply | 26.8 mV | 50 mV at most (own row) | startup, three corners | core extracted |
-| channel | y1 after release, from I_q | 2.1 % | 5 % at most (own row) | startup, three corners | core extracted |
-| channel | net charge current into C2 after release, over y2 | 0.04 % | 5 % at most (own row) | startup, three corners | core extracted |
-| lbp_core | f0 of the core alone | 19.51 kHz to 19.92 kHz | 14 to 26 kHz | core, three corners | core extracted |
+| channel | y1 after release, from I_q, I_B = 40 and 20 nA | 2.8 % | 5 % at most (own row) | startup, three corners | core extracted |
+| channel | net charge current into C2 after release, over y2, I_B = 40 and 20 nA | 0.35 % | 5 % at most (own row) | startup, three corners | core extracted |
+| channel | output 1 ms after an overload, from its level before | 1.06 mV | 20 mV at most (own row) | overload, three corners | core extracted |
+| channel | y1 1 ms after an overload, from I_q | 2.5 % | 5 % at most (own row) | overload, three corners | core extracted |
+| channel | vlo excursion on a background step of 1 us | 69.6 mV | 100 mV at most (own row) | overload, three corners | core extracted |
+| lbp_core | f0 of the core alone | 19.34 kHz to 19.78 kHz | 14 to 26 kHz | core, three corners | core extracted |
 | tia_out | phase margin, released and clamped | 68.6 deg | 55 deg at least | tia_loop, three corners | schematic |
 | tia_out | clamped level with 5 mV of offset | 24.4 mV | 50 mV at most (own row) | clamp, three corners | schematic |
 | rgc_input | phase margin of the input loop | 80.5 deg | 55 deg at least | rgc_loop, three corners | schematic |
 | qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners | schematic |
 | qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners | core extracted |
-| model | model against transistors at 10 and 40 kHz | 0.010 dB | 1 dB at most | model, three corners | model |
-| model | largest four-tone product, 30 nA p-p at 10, 20, 40, 80 kHz | -60.1 dBc on the model; -61.4 dBc on transistors at tt | record | model, three corners; transistors at tt | model, core extracted |
+| model | model against transistors at 10 and 40 kHz | 0.005 dB | 1 dB at most | model, three corners | model |
+| model | largest four-tone product, 30 nA p-p at 10, 20, 40, 80 kHz | -59.9 dBc on the model; -60.7 dBc on transistors at tt | record | model, three corners; transistors at tt | model, core extracted |
 | llano_ctrl | failed checks of the controller bench | 0 | 0 | logic_tb | RTL and gates |
 | llano_ctrl | unknown outputs after power-up, en high, bias_ok low | 0 | 0 | logic_reset | RTL and gates |
-| llano_ctrl | worst setup / hold slack, slow and fast, 5% derate | 9.054 ns / 0.113 ns | 0 at least | logic_flow | routed |
+| llano_ctrl | worst setup / hold slack, slow and fast, 5% derate | 9.047 ns / 0.112 ns | 0 at least | logic_flow | routed |
 | llano_ctrl | routing and antenna violations | 0 | 0 | logic_flow | routed |
 
-That run was a clean-clone run of `.ci/run` (`make test`) at commit ea8fd4a, which took 35 minutes on 8 cores, most of it the three channel runs (31 to 33 minutes each). Every bench of that run took about 1.35 times as long as in the clean-clone run of commit 6973f67 (26 minutes in all). Two later clean-clone runs with the same figures took 30.5 and 34 minutes, so CI's aim of 30 minutes is met at the earlier speed and missed at this one (design notes, Channel bench time). "core extracted" marks figures from the whole channel (or the core alone) with the core from its layout and the other blocks from their schematics; "schematic" marks block benches that hold no part of the core; "model" marks the Verilog-A model with its parameters fitted to the transistor runs of the same corner. The controller's bench and reset test run in Icarus on the RTL and on the gate netlist, and its flow is the kit's OpenROAD flow for sky130hd.
+That run was a clean-clone run of `.ci/run` (`make test`) at commit 2039092, which took 21 minutes on 8 cores, most of it the three channel runs (18 to 19 minutes each, side by side). "core extracted" marks figures from the whole channel (or the core alone) with the core from its layout and the other blocks from their schematics; "schematic" marks block benches that hold no part of the core; "model" marks the Verilog-A model with its parameters fitted to the transistor runs of the same corner. The controller's bench and reset test run in Icarus on the RTL and on the gate netlist, and its flow is the kit's OpenROAD flow for sky130hd.
 
-The stretch goals are not met: THD is -37.3 dBc against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
+The stretch goals are not met: THD is -37.6 dBc at tt against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
 
-The core occupies 522 um by 362 um (0.189 mm2), most of it the two MIM arrays. The routed controller occupies a die of 60 um by 60 um with 101 cells.
+The core occupies 526 um by 362 um (0.190 mm2), most of it the two MIM arrays. The routed controller occupies a die of 60 um by 60 um with 100 cells.
 
 ![layout of the bandpass core](doc/lbp_core_layout.png)
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. The list is empty: every row of the specification is built and met, and the two stretch goals, which gate nothing, are missed.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. Every row of the channel's and the core's configurations is met, and the two stretch goals, which gate nothing, are missed. The list holds the locked rows of the input and output stages alone, which wait for those blocks to be drawn.
 
 ## Ports
 
@@ -83,11 +86,13 @@ The tests, as CI runs them (Python tests, then `signoff run` on every configurat
 
     make test
 
-One bench at one corner, the mismatch run of the ac bench, the crossings and the datasheet plots (the last from the run folders of a finished `signoff run`):
+One bench at one corner, the mismatch run of the ac bench, the crossings, two records of the second state that the core no longer has (the operating point from fixed initial guesses over the mismatch samples, and starts from either section's latched state at five corners) and the datasheet plots (the last from the run folders of a finished `signoff run`):
 
     make bench-thd CORNER=ss_cold
     make mismatch
     make crossings
+    make guess-op
+    make forced-state
     make plots
 
 The Verilog-A model compiled for ngspice (`build/model/llano_shaper.osdi`), and its parameters at one corner (the model bench writes `llano_shaper.model` in its run folder); the controller's bench and reset test; the controller through the OpenROAD flow:
