@@ -75,11 +75,15 @@ def min_current(folder, name="loop.dat"):
     return float(min(current.min() for current in loop_currents(folder, name).values()))
 
 
+def y1_ratio(currents):
+    """Lossy state over I_q, from the output copy against the quiescent diode at twice I_q."""
+    return currents["out"] / (currents["q"] / 2)
+
+
 def y1_error_pct(folder, name="loop.dat"):
     """Lossy state over I_q, less one, at the first row in percent: the input of the lossless
     section, which balances at zero."""
-    currents = loop_currents(folder, name)
-    return 100 * abs(float(currents["out"][0] / (currents["q"][0] / 2)) - 1)
+    return 100 * abs(float(y1_ratio(loop_currents(folder, name))[0]) - 1)
 
 
 def cascode_headroom(folder, name="loop.dat"):
@@ -377,15 +381,14 @@ def overload_run(folder, index, recovery=1e-3, window=5e-6, settle_band=20e-3):
     if quiet.sum() < 3 or late.sum() < 3:
         raise measure.MeasureError(f"{file}: too few points before the event or after the recovery")
 
-    currents = loop_currents(folder, file)
-    y1_ratio = currents["out"][late] / (currents["q"][late] / 2)
+    ratio = y1_ratio(loop_currents(folder, file))[late]
     vlo = run["xa.xcore.vlo"]
     level = float(np.mean(run["out"][quiet]))
     away = np.nonzero((time >= end) & (np.abs(run["out"] - level) > settle_band))[0]
     return {"name": name,
             "settle": float(time[away[-1]] - end) if away.size else 0.0,
             "out_shift": abs(float(np.mean(run["out"][late])) - level),
-            "y1_error": 100 * abs(float(np.mean(y1_ratio)) - 1),
+            "y1_error": 100 * abs(float(np.mean(ratio)) - 1),
             "vlo_excursion": float(np.max(np.abs(vlo[time >= start] - np.mean(vlo[quiet]))))}
 
 
@@ -409,8 +412,7 @@ def forced(folder):
         raise measure.MeasureError(f"forced: {len(files)} of 18 runs written")
     errors = {}
     for path in files:
-        currents = loop_currents(folder, path.name)
-        errors[path.stem] = 100 * abs(float(currents["out"][-1] / (currents["q"][-1] / 2)) - 1)
+        errors[path.stem] = 100 * abs(float(y1_ratio(loop_currents(folder, path.name))[-1]) - 1)
     worst = max(errors, key=errors.get)
     section, bias, setting = (int(part) for part in worst.removeprefix("forced_").split("_"))
     emit("y1_error_pct", errors[worst])

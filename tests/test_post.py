@@ -155,6 +155,13 @@ def channel_rows(time, out, clamp, bias_ok):
     return np.column_stack([time, out, clamp, np.full_like(time, 1.8), clock(time), bias_ok])
 
 
+def released_channel(folder, time, out):
+    """A channel run with bias_ok rising at 16.3 us and the clamp released at 530 us."""
+    clamp = np.where(time < 530e-6, 1.8, 0.0)
+    bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
+    write(folder, "channel.dat", CHANNEL_HEADER, channel_rows(time, out, clamp, bias_ok))
+
+
 def test_channel_needs_a_release(tmp_path):
     time = np.linspace(0, 820e-6, 2000)
     rows = channel_rows(time, np.full_like(time, 0.9), np.full_like(time, 1.8), np.full_like(time, 1.8))
@@ -165,10 +172,8 @@ def test_channel_needs_a_release(tmp_path):
 
 def test_channel_transimpedance_and_level(tmp_path, capsys):
     time = np.linspace(0, 634e-6, 40000)
-    clamp = np.where(time < 530e-6, 1.8, 0.0)
     out = 0.9 + 0.02 + np.where(time > 530e-6, 5e6 * 10e-9 * np.sin(2 * math.pi * 20e3 * time), 0.0)
-    bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
-    write(tmp_path, "channel.dat", CHANNEL_HEADER, channel_rows(time, out, clamp, bias_ok))
+    released_channel(tmp_path, time, out)
     post.channel(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["zt_mohm"]) == pytest.approx(5.0, rel=0.01)
@@ -180,12 +185,10 @@ def test_channel_transimpedance_and_level(tmp_path, capsys):
 
 def test_channel_takes_the_two_periods_after_release(tmp_path, capsys):
     time = np.linspace(0, 750e-6, 40000)
-    clamp = np.where(time < 530e-6, 1.8, 0.0)
     # 4 MOhm in the first period, 6 MOhm in the second, then 3 MOhm 40 mV higher
     zt = np.select([time <= 530e-6, time < 580e-6, time < 630e-6], [0.0, 4e6, 6e6], 3e6)
     out = 0.9 + 0.02 + np.where(time >= 630e-6, 0.04, 0.0) + zt * 10e-9 * np.sin(2 * math.pi * 20e3 * time)
-    bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
-    write(tmp_path, "channel.dat", CHANNEL_HEADER, channel_rows(time, out, clamp, bias_ok))
+    released_channel(tmp_path, time, out)
     post.channel(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["zt_mohm"]) == pytest.approx(5.0, rel=0.01)
@@ -195,10 +198,8 @@ def test_channel_takes_the_two_periods_after_release(tmp_path, capsys):
 
 def test_channel_needs_two_periods_after_release(tmp_path):
     time = np.linspace(0, 625e-6, 40000)
-    clamp = np.where(time < 530e-6, 1.8, 0.0)
     out = 0.9 + np.where(time > 530e-6, 5e6 * 10e-9 * np.sin(2 * math.pi * 20e3 * time), 0.0)
-    bias_ok = np.where(time < 16.3e-6, 0.0, 1.8)
-    write(tmp_path, "channel.dat", CHANNEL_HEADER, channel_rows(time, out, clamp, bias_ok))
+    released_channel(tmp_path, time, out)
     with pytest.raises(measure.MeasureError):
         post.channel(tmp_path)
 
