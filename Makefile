@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables sizing ctrl model logic layout flow channel mismatch guess-op forced-state loop-check track crossings plots test clean
+.PHONY: all venv tables sizing ctrl model logic layout flow channel mismatch mismatch-ends guess-op forced-state loop-check track crossings plots test clean
 
 CORNER ?= tt
 JOBS ?= 4
@@ -93,6 +93,11 @@ bench-%: all
 # the f0 and Q rows over the mismatch samples
 mismatch: all
 	signoff sim signoff/llano_shaper.toml ac --corner tt --samples 30 -j $(JOBS)
+
+# the same over 100 samples at the two crossings where temperature and capacitance shift f0 the same
+# way, a record beyond the 30 samples of the rows
+mismatch-ends: all
+	signoff sim signoff/llano_ends.toml ac --corner ss_hot,ff_cold --samples 100 -j $(JOBS)
 
 # the operating point from the fixed initial guesses alone, no release transient, a record
 guess-op: all

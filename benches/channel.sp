@@ -4,9 +4,10 @@ channel: whole IP with its controller, enable, release and a 20 kHz tone
 .option klu
 .include $ROOT/benches/ip.inc
 
-* bias_ok rises before 17 us at every corner and the output is released 514 clocks later, one
-* either way. The run ends two tone periods after the latest such release.
-.csparam tstop={17u + 515*clock_period + 2/20k}
+* en rises at 5 us and bias_ok 17 to 19 us later at the three corners; the output is released 514
+* clocks after bias_ok, one either way. The run ends two tone periods after a release that follows
+* bias_ok at 35 us.
+.csparam tstop={35u + 515*clock_period + 2/20k}
 
 .control
 set wr_singlescale

@@ -5,15 +5,18 @@ core: current gain of the bandpass core alone at I_B = 40 nA, Q = 2, 100 nA back
 vdd vdd 0 {vdd}
 xcore vdd 0 iin isig idamp iq vbp rst rst_b lbp_core
 
-* bias currents as the bias bank sets them at I_B = 40 nA and Q = 2; the input carries the
-* 100 nA background plus the 2 I_B offset
-iin vdd iin dc 300n ac 1
-idamp vdd idamp dc 160n
-iq vdd iq dc 320n
-
-* follower gate bias, one unit of the follower sources at I_B/4
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ibp vbp 0 dc 10n
+* bias currents as the bias bank makes them at I_B = 40 nA and Q = 2: its reference pair feeds
+* 8 I_B into a pmos diode of 34 units, whose units the outputs copy. i_q takes 32 units and idamp
+* 16; the input takes the 100 nA background and 20 units of offset (c0 of 12 and the q = 2 offset
+* group of 8).
+ib vdd nb dc 40n
+xib nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpf vbp nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=34 mult=34 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xiq iq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdamp idamp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff iin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+iin vdd iin dc 100n ac 1
 
 * output held at half the supply, as the transimpedance stage holds it
 vsig isig 0 {vdd/2}

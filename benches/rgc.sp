@@ -14,9 +14,9 @@ vpin pd cathode 0
 xpd vss cathode sky130_fd_pr__photodiode area=42025 perim=820
 iph cathode vss dc 160n
 
-* bias bank: 10 I_B sunk from ibst, 3 I_B into the mirror pre-bias
+* bias bank at I_B = 20 nA: 10 I_B sunk from ibst, 12 units of 4 I_B/17 into the mirror pre-bias
 isink ibst vss dc 200n
-iimir vdd imir dc 60n
+iimir vdd imir dc {12*20n*4/17}
 
 * core input stand-in
 vout iin core 0

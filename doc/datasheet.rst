@@ -28,7 +28,7 @@ Operation
 
 The photocurrent enters rgc_input, a regulated-cascode input whose booster
 holds the photodiode node at 0.42 V to 0.58 V. A pmos mirror copies the
-photocurrent, together with the constant offset c0 = 3 I_B that keeps the
+photocurrent, together with the constant offset c0 = 48 I_B/17 that keeps the
 mirror's bandwidth steady, into lbp_core.
 
 lbp_core is a second-order log-domain bandpass of two first-order sections.
@@ -43,7 +43,7 @@ feeds, so that
    \tau \dot{z} = y_1 - I_q, \qquad
    \tau = \frac{n U_T C}{I_{int}}
 
-with I_int = 8 I_B, I_q = 4 I_B and C = 61.8 pF. Each charge current reaches
+with I_int = 128 I_B/17, I_q = 64 I_B/17 and C = 61.8 pF. Each charge current reaches
 its capacitor through a pfet_01v8_lvt mirror held in strong inversion. The current from the input to
 y1 is a bandpass of centre frequency 1/(2 pi tau) and peak gain Q. Q is
 I_int/idamp, set by the damping current that the bias bank selects.
@@ -55,12 +55,13 @@ gives the tap that holds the output while clamped, both decoupled to both
 rails. While clamped the second stage's gate is tied to its bias replica, so
 the output stage comes up with its sink at enable.
 
-qbias_bank derives every current from I_B. Its pmos outputs share one gate
-line filtered at about 190 Hz by a 50 MOhm subthreshold resistor and 16 pF;
-the filter is bypassed, and a fast-start branch pulls the line within about
-60 us, while byp is high. bias_ok compares the I_B copy with a keeper of the
-same unit device, copied from a reference fed by 5 MOhm, and rises at about
-10 nA.
+qbias_bank derives every current from I_B. A pmos diode of 34 units, fed
+with 8 I_B through wide nmos units (w=4 l=8) that keep the ratio's mismatch
+low, sets one gate line for the pmos outputs, each a whole number of units at
+4 I_B/17. The line is filtered at about 190 Hz by a 50 MOhm subthreshold
+resistor and 16 pF, and the filter is bypassed while byp is high. bias_ok
+compares the I_B copy with a keeper of the same unit device, copied from a
+reference fed by 5 MOhm, and rises at about 10 nA.
 
 Ports
 -----

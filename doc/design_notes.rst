@@ -260,6 +260,42 @@ bias_ok threshold over the corners
    threshold is 10.0 nA at tt, 8.1 nA at ss_cold and 12.7 nA at ff_hot, for
    0.23 uA to 0.34 uA, and ok_n is held high while bias_en is low.
 
+f0 spread at the hot and cold crossings
+   f0 = I_int/(2 pi n U_T C) follows 1/T and the MIM corner, and at ss, 1.7 V,
+   70 C with high passives and at ff, 1.9 V, 0 C with low passives both act
+   the same way, to about 15.3 kHz and 24.4 kHz. Over 30 mismatch samples the
+   ac bench (configuration llano_ends) gave 13.59 kHz to 17.38 kHz and
+   21.14 kHz to 28.50 kHz, with f0 sigma near 7%. Runs of the same bench at
+   ff, 1.9 V, 0 C with chosen devices' mismatch turned off located the spread
+   in the bank: 7.1% as drawn, 1.5% with the whole bank matched, 3.1% with
+   only the I_B diode and the nmos that feeds the pmos diode matched, and 5.8%
+   with only the pmos diode matched. Both nmos were of the narrow unit
+   (0.42/8, two fingers), whose threshold mismatch the kit raises by about
+   half for narrow width, and the pmos diode had four units, while every
+   output of 8 to 64 units copies its gate voltage.
+
+   Attempt 1 made the reference pair w=4 l=16 and fed a 32-unit pmos diode
+   with 8 I_B. The sigma fell to 1.4% and 1.7% at the two corners, but the
+   larger gate line slowed bias_ok to 43 us after enable, past the 17 us that
+   the channel bench then allowed, and at ss_cold the operating point of the
+   ac bench at Q setting 11 fell back to ngspice's transient op.
+
+   Attempt 2, kept: the reference pair is w=4 l=8, the pmos diode takes 8 I_B
+   across 34 units (4 I_B/17 a unit, which lowers f0 by 6% and centres it
+   between the two crossings), and the booster and output-stage sinks take
+   their 10 I_B from a diode of the narrow unit fed from vpf, since the wide
+   unit's density no longer matches theirs. Over the same 30 samples f0 is
+   14.36 kHz to 15.31 kHz (sigma 1.5%) and 22.97 kHz to 24.87 kHz (sigma
+   1.8%), and 100 samples gave the same extremes. The diode's 8 I_B slews the
+   gate line, so the fast-start branch was removed.
+
+   The bank's copies now come out about 4% above their ratio (313 nA of i_q
+   against 301 nA in the ac bench at tt, read through series sources): the
+   feed nmos sits at 0.88 V of drain against the I_B diode's 0.46 V. The core
+   bench fed ideal currents at the ratio, and the model assembled from it
+   missed the channel by up to 0.69 dB. The core bench now builds the bank's
+   reference pair, diode and copies, and the model's error fell to 0.11 dB.
+
 Input and output stages
 -----------------------
 
@@ -525,8 +561,9 @@ Bias start-up slower than the sequence
    (16 pF and the gates of about 280 pmos units), the line took about 300 us
    to settle after enable, longer than the 256 clocks of precharge. A
    fast-start branch at ten times the diode current and the same current
-   density drives the line while byp is high, and the line now settles within
-   about 60 us.
+   density drove the line while byp was high, and the line settled within
+   about 60 us. The diode is now fed with 8 I_B (see "f0 spread at the hot
+   and cold crossings"), which drives the line itself, and the branch is gone.
 
 Operating point at ss_cold
    At ss_cold the operating point of the whole channel failed with the default

@@ -7,15 +7,15 @@ module llano_shaper_model(vdd, vss, pd, ib, out, clamp);
   electrical dc, bp, lp, pole;
 
   // bandpass at ib_nom, from the ac bench
-  parameter real f0 = 19.86e3 from (0:inf);
+  parameter real f0 = 19.37e3 from (0:inf);
   parameter real q = 2.0 from (0:inf);
-  parameter real zt = 4.73e6 from (0:inf);
-  parameter real fp = 81.6e3 from (0:inf);
+  parameter real zt = 4.71e6 from (0:inf);
+  parameter real fp = 75.4e3 from (0:inf);
   parameter real polarity = 1 from [-1:1];
 
   // f0 follows I_B with this exponent, from the tune bench
   parameter real ib_nom = 40e-9 from (0:inf);
-  parameter real alpha = 0.95 from (0:2];
+  parameter real alpha = 0.958 from (0:2];
 
   // mismatch of one part, relative offsets of f0 and Q
   parameter real df0 = 0 from (-1:inf);

@@ -5,10 +5,10 @@
 * on the source; at their quiescent 160 nA to 600 nA they run at gm/id 24.0 to 24.9/V (ic below 0.1)
 * with 290 fF to 330 fF of gate
 
-* input diode, v(iin) = vgs(iin + ioff); 300 nA at 100 nA background
+* input diode, v(iin) = vgs(iin + ioff); 288 nA at 100 nA background
 xm_in iin iin vlo vlo sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
-* lossy follower, v(n1) = v(c1) - vgs(i_int); m_fb1 holds it at i_int = 8 i_b (320 nA)
+* lossy follower, v(n1) = v(c1) - vgs(i_int); m_fb1 holds it at i_int = 128 i_b/17 (301 nA)
 * xm_lim1 and xm_lim2 (27 kohm) keep each follower sink within reach of the pmos charge mirror.
 * With a bare sink, an overload that took a capacitor down to its follower's source latched the
 * section there, the discharge device in triode holding the mirror's whole current.

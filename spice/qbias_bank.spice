@@ -2,36 +2,38 @@
 .subckt qbias_bank vdd vss ib bias_en byp byp_b dsel3 dsel2 dsel1 dsel0 dsel_b3 dsel_b2 dsel_b1 dsel_b0
 + idamp ioff imir iq isub ibst itia bias_ok vpf
 
-* nmos unit w=0.42 l=8 at i_b/2 (vgs 0.56 V, gm/id 20.5/V); pmos unit w=0.42 l=8 at i_b/4 (vsg 1.07 V,
-* gm/id 15.8/V, gm/gds 3090), the same unit as the core's follower sources on vpf
+* at tt: nmos reference unit w=4 l=8 at i_b/2 (vgs 0.46 V, gm/id 23.7/V); nmos sink unit w=0.42 l=8
+* at i_b/2 (vgs 0.57 V, gm/id 19.3/V); pmos unit w=0.42 l=8 at 4 i_b/17 (vsg 0.92 V, gm/id 15.4/V),
+* the same unit as the core's follower sources on vpf
 
 * enable
 xm_eni bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_enp bias_en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * i_b input diode, always conducting; its gate line nb is cut off and grounded in power-down
-xm_ib ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The reference pair takes a wide unit (w=4 l=8) because every f0 follows its ratio, and at
+* w=0.42 the kit raises a unit's vt mismatch by half for narrow width.
+xm_ib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_nbn nb bias_en ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_nbp nb bias_en_b ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_nbz nb bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sinks: 10 i_b each to the booster and the output amplifier
-xm_bst ibst nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_tia itia nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* pmos diode fed with i_b; its gate line vpg is pulled to vdd in power-down
-xm_pf vpg nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_pd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pmos diode at 8 i_b; its gate line vpg is pulled to vdd in power-down
+* The diode spans 34 units rather than 32. That centres f0 between the hot corner with high
+* capacitance and the cold one with low, where the margins to 14 and 26 kHz are smallest.
+xm_pf vpg nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_pd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=34 mult=34 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pgz vpg bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* fast start while byp is high: ten times the diode current at the same density pulls the gate line
-* and its filter capacitor down within tens of microseconds, where i_b alone would take 300 us
-xm_fsg nbf byp nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_fsz nbf byp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_fsn vfs nbf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_fsp vfs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=40 mult=40 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_fsn2 vpg byp vfs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_fsp2 vpg byp_b vfs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sink bias: 4 i_b copied from vpf (17 units) into a diode of 8 small units at i_b/2, the density
+* of the 20-unit sinks of the booster and the output amplifier; grounded in power-down
+xm_pn nb2 vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=17 mult=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_nd nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_n2z nb2 bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sinks: 10 i_b each to the booster and the output amplifier
+xm_bst ibst nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_tia itia nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate filter near 200 Hz: a subthreshold nfet (in deep n-well, body on vpg) biased by a replica at
 * i_b/80 gives about 50 Mohm, low enough that junction leakage on vpf moves it by well under 1 mV
@@ -57,18 +59,18 @@ xm_ts18 vts18 vpg vts17 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 p
 xm_ts19 vgr vpg vts18 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_rep vgr vgr vpg vpg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_fr vpf vgr vpg vpg sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-c_pf vdd vpf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+xc_pf vdd vpf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 
 * filter bypass while byp is high
 xm_byn vpf byp vpg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_byp vpf byp_b vpg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* quiescent current i_q = 4 i_b, twice over for the core's reference diode, and the subtraction
+* quiescent current i_q = 64 i_b/17 (16 units), twice over for the core's reference diode, and the subtraction
 * current isub = i_q at the output node
 xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_sub isub vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* offset base c0 = 3 i_b, delivered through the input mirror
+* offset base c0 = 48 i_b/17 (12 units), delivered through the input mirror
 xm_c0 imir vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=12 mult=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * damping groups of 64, 32, 16 and 8 units give idamp = i_int/q for q = 0.5, 1, 2 and 4; the offset
@@ -126,7 +128,7 @@ xm_krz vkr bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 xm_kc vkp vkr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_kd vkp vkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_kp ok_n vkp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_kn ok_n nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xm_ib, so it carries i_b
+xm_kn ok_n nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm_ib, so it carries i_b
 
 * ok_n is held high in power-down, where nb is grounded and the keeper is off
 xm_okz ok_n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -134,6 +136,7 @@ xm_okn bias_ok ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xm_okp bias_ok ok_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wiring (estimates)
-c_x_nb nb vss 50f
+c_x_nb nb vss 60f
+c_x_nb2 nb2 vss 30f
 c_x_vpf vpf vdd 100f
 .ends qbias_bank

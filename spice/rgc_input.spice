@@ -22,7 +22,7 @@ xbias ibst ibst vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.145 pd
 xdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcopy iin mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* mirror pre-bias: c0 = 3 i_b runs through the mirror with the photocurrent, so its gm and
+* mirror pre-bias: c0 = 48 i_b/17 runs through the mirror with the photocurrent, so its gm and
 * bandwidth hardly move over the signal; a bandwidth that follows the photocurrent distorts
 xprebias_diode imir imir vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xprebias mirror imir vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -262,7 +262,8 @@ def startup_rows(dip=0.03, dip_time=30e-6, ok_rise=40e-6, ok_gap=None, nut=0.04,
     c1 = iq + nut * math.log(y1_ratio / density)
     vlo = np.full_like(time, 0.37)
     n2 = vlo - nut * math.log(y2_ratio / density)
-    y2 = 4 * bias * y2_ratio
+    # I_q is 16 bank units of 4 I_B/17
+    y2 = 64 / 17 * bias * y2_ratio
     c2_node = 0.79 + imbalance * y2 / c2 * (time - 535e-6)
     cal = 0.41 + np.where(time > 600e-6, nut * math.log(1.05), 0.0)
     return np.column_stack([time, vdd, out, en, clamp, ok, c1, iq, c2_node, n2, vlo, cal])
@@ -281,8 +282,8 @@ def test_startup_known_answer(tmp_path, capsys):
     assert float(lines["ok_low_us_20na"]) == 0.0
     assert float(lines["nut_40na_mv"]) == pytest.approx(40.0, rel=1e-3)
     assert float(lines["nut_20na_mv"]) == pytest.approx(40.0, rel=1e-3)
-    assert float(lines["y2_40na_na"]) == pytest.approx(240.0, rel=1e-3)
-    assert float(lines["y2_20na_na"]) == pytest.approx(120.0, rel=1e-3)
+    assert float(lines["y2_40na_na"]) == pytest.approx(64 / 17 * 40 * 1.5, rel=1e-3)
+    assert float(lines["y2_20na_na"]) == pytest.approx(64 / 17 * 20 * 1.5, rel=1e-3)
     assert float(lines["y1_error_40na_pct"]) == pytest.approx(3.0, rel=1e-3)
     assert float(lines["y1_error_20na_pct"]) == pytest.approx(1.0, rel=1e-3)
     assert float(lines["balance_40na_pct"]) == pytest.approx(2.0, rel=1e-3)
