@@ -18,7 +18,7 @@ cload out 0 5p
 
 * controller sequence at 1 MHz with count 0 at 3 us after en: rst falls at count 256, the q = 2
 * group takes over at 384, byp falls at 480 and clamp at 512
-* The controller starts the count only after bias_ok, which rises 17 to 39 us after en at I_B = 40
+* The controller starts the count only after bias_ok, which rises 17 to 38 us after en at I_B = 40
 * and 20 nA, so the bank has less time here to settle than in use.
 .param count0={enable + 3u}
 .param t_rst={count0 + 256u} t_dsel={count0 + 384u} t_byp={count0 + 480u} t_clamp={count0 + 512u}

@@ -20,54 +20,54 @@ ac
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
 Corner      Setting                       f0_khz q      zt_peak_mohm min_current_na y1_error_pct cascode_vds_mv Rows
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
-ff_hot      iback=160n ibias=20n qsel=0.0 9.964  0.491  1.054        72.6           2.38         834.7              
-ff_hot      iback=160n ibias=20n qsel=1.0 10.01  0.9884 2.184        65.44          2.417        871                
-ff_hot      iback=160n ibias=20n qsel=2.0 10     2.042  4.577        62.53          2.454        891.1          met 
-ff_hot      iback=160n ibias=20n qsel=3.0 9.986  4.285  9.871        61.21          2.441        901.9              
-ff_hot      iback=160n ibias=60n qsel=0.0 25.95  0.529  0.995        241.1          1.385        593.9              
-ff_hot      iback=160n ibias=60n qsel=1.0 27.98  1.001  2.059        241            1.412        661.9              
-ff_hot      iback=160n ibias=60n qsel=2.0 28.65  2.025  4.324        241            1.425        702.4          met 
-ff_hot      iback=160n ibias=60n qsel=3.0 28.8   4.313  9.42         241            1.43         724.9              
-ff_hot      iback=20n ibias=20n qsel=0.0  9.883  0.4802 1.064        79.9           2.083        900.6              
-ff_hot      iback=20n ibias=20n qsel=1.0  10.03  0.9648 2.204        79.86          2.141        948.6              
-ff_hot      iback=20n ibias=20n qsel=2.0  10.05  1.977  4.599        79.84          2.165        977.2          met 
-ff_hot      iback=20n ibias=20n qsel=3.0  10.04  4.102  9.789        79.83          2.18         993.1              
-ff_hot      iback=20n ibias=60n qsel=0.0  25.26  0.5192 0.9935       214.7          1.359        631                
-ff_hot      iback=20n ibias=60n qsel=1.0  27.67  0.9817 2.054        241.1          1.365        709                
-ff_hot      iback=20n ibias=60n qsel=2.0  28.5   1.977  4.304        241.1          1.374        757.4          met 
-ff_hot      iback=20n ibias=60n qsel=3.0  28.7   4.153  9.294        241.1          1.379        769.9              
-ff_hot_1v7  iback=160n ibias=20n qsel=0.0 7.641  0.4989 1.364        71.75          2.26         639.6              
-ff_hot_1v7  iback=160n ibias=20n qsel=1.0 7.775  0.9885 2.817        64.56          2.294        675.6              
-ff_hot_1v7  iback=160n ibias=20n qsel=2.0 7.798  2.023  5.863        61.61          2.309        695.7          met 
-ff_hot_1v7  iback=160n ibias=20n qsel=3.0 7.794  4.25   12.52        60.31          2.281        706.3              
-ff_hot_1v7  iback=160n ibias=60n qsel=0.0 19.15  0.5486 1.258        239            1.288        399.7              
-ff_hot_1v7  iback=160n ibias=60n qsel=1.0 21.33  1.008  2.584        238.9          1.314        467.3              
-ff_hot_1v7  iback=160n ibias=60n qsel=2.0 22.24  2.003  5.376        238.9          1.326        507.6          met 
-ff_hot_1v7  iback=160n ibias=60n qsel=3.0 22.47  4.12   11.44        238.9          1.331        530                
-ff_hot_1v7  iback=20n ibias=20n qsel=0.0  7.583  0.4873 1.378        78.97          1.987        705.5              
-ff_hot_1v7  iback=20n ibias=20n qsel=1.0  7.791  0.9648 2.847        78.93          2.042        753.3              
-ff_hot_1v7  iback=20n ibias=20n qsel=2.0  7.839  1.959  5.909        78.92          2.066        781.7          met 
-ff_hot_1v7  iback=20n ibias=20n qsel=3.0  7.847  4.03   12.44        78.91          2.073        797.5              
-ff_hot_1v7  iback=20n ibias=60n qsel=0.0  18.67  0.536  1.259        206.4          1.268        436.7              
-ff_hot_1v7  iback=20n ibias=60n qsel=1.0  21.11  0.9879 2.584        239            1.272        514.3              
-ff_hot_1v7  iback=20n ibias=60n qsel=2.0  22.12  1.954  5.368        239            1.28         562.6          met 
-ff_hot_1v7  iback=20n ibias=60n qsel=3.0  22.4   3.995  11.35        239            1.285        573.2              
-ss_cold_low iback=160n ibias=20n qsel=0.0 12.33  0.4928 0.8635       83.23          1.915        267.6              
-ss_cold_low iback=160n ibias=20n qsel=1.0 12.41  0.9823 1.776        73.98          1.874        296.4              
-ss_cold_low iback=160n ibias=20n qsel=2.0 12.4   2.015  3.698        69.31          1.853        312.4          met 
-ss_cold_low iback=160n ibias=20n qsel=3.0 12.37  4.267  7.941        67.21          1.846        320.8              
-ss_cold_low iback=160n ibias=60n qsel=0.0 31.65  0.5362 0.8135       252.2          2.548        63.67              
-ss_cold_low iback=160n ibias=60n qsel=1.0 34.32  1.005  1.68         252.2          2.543        117.9              
-ss_cold_low iback=160n ibias=60n qsel=2.0 35.3   2.01   3.499        252.2          2.535        150.7          met 
-ss_cold_low iback=160n ibias=60n qsel=3.0 35.52  4.18   7.517        252.2          2.53         168.9              
-ss_cold_low iback=20n ibias=20n qsel=0.0  12.06  0.4732 0.8641       73.21          2.173        320                
-ss_cold_low iback=20n ibias=20n qsel=1.0  12.39  0.9506 1.782        83.39          2.106        357.7              
-ss_cold_low iback=20n ibias=20n qsel=2.0  12.44  1.938  3.701        83.37          2.076        380            met 
-ss_cold_low iback=20n ibias=20n qsel=3.0  12.45  4.025  7.841        83.37          2.074        392.5              
-ss_cold_low iback=20n ibias=60n qsel=0.0  29.36  0.5122 0.8323       131.9          2.521        53.65              
-ss_cold_low iback=20n ibias=60n qsel=1.0  33.76  0.9769 1.673        252.2          2.515        149.4              
-ss_cold_low iback=20n ibias=60n qsel=2.0  35.01  1.946  3.476        252.2          2.529        175.9          met 
-ss_cold_low iback=20n ibias=60n qsel=3.0  35.34  4.048  7.435        252.2          2.532        186.7              
+ff_hot      iback=160n ibias=20n qsel=0.0 9.855  0.4909 1.054        71.07          2.395        836.7              
+ff_hot      iback=160n ibias=20n qsel=1.0 9.903  0.9884 2.184        64.12          2.431        872.7              
+ff_hot      iback=160n ibias=20n qsel=2.0 9.893  2.043  4.579        61.29          2.436        892.8          met 
+ff_hot      iback=160n ibias=20n qsel=3.0 9.877  4.342  9.927        60.02          2.443        903.4              
+ff_hot      iback=160n ibias=60n qsel=0.0 25.6   0.528  0.9966       237            1.394        598.4              
+ff_hot      iback=160n ibias=60n qsel=1.0 27.56  0.9998 2.062        236.9          1.421        665.9              
+ff_hot      iback=160n ibias=60n qsel=2.0 28.21  2.023  4.33         236.9          1.435        706            met 
+ff_hot      iback=160n ibias=60n qsel=3.0 28.35  4.236  9.374        236.9          1.441        728.2              
+ff_hot      iback=20n ibias=20n qsel=0.0  9.777  0.4801 1.064        78.98          2.094        903                
+ff_hot      iback=20n ibias=20n qsel=1.0  9.918  0.9648 2.205        78.94          2.152        950.7              
+ff_hot      iback=20n ibias=20n qsel=2.0  9.938  1.977  4.6          78.92          2.177        979.1          met 
+ff_hot      iback=20n ibias=20n qsel=3.0  9.935  4.101  9.789        78.92          2.187        995                
+ff_hot      iback=20n ibias=60n qsel=0.0  24.93  0.5184 0.9954       212.1          1.365        635.9              
+ff_hot      iback=20n ibias=60n qsel=1.0  27.26  0.9814 2.059        237            1.372        713.3              
+ff_hot      iback=20n ibias=60n qsel=2.0  28.07  1.976  4.312        237            1.381        761.4          met 
+ff_hot      iback=20n ibias=60n qsel=3.0  28.25  4.105  9.268        237            1.386        774.2              
+ff_hot_1v7  iback=160n ibias=20n qsel=0.0 7.508  0.4984 1.365        69.27          2.282        642.9              
+ff_hot_1v7  iback=160n ibias=20n qsel=1.0 7.633  0.9883 2.818        62.42          2.316        678.5              
+ff_hot_1v7  iback=160n ibias=20n qsel=2.0 7.652  2.023  5.868        59.63          2.331        698.3          met 
+ff_hot_1v7  iback=160n ibias=20n qsel=3.0 7.648  4.277  12.53        58.39          2.302        708.8              
+ff_hot_1v7  iback=160n ibias=60n qsel=0.0 18.79  0.5471 1.263        232.8          1.302        406.5              
+ff_hot_1v7  iback=160n ibias=60n qsel=1.0 20.87  1.008  2.594        232.8          1.328        473.2              
+ff_hot_1v7  iback=160n ibias=60n qsel=2.0 21.71  2.004  5.4          232.8          1.341        512.9          met 
+ff_hot_1v7  iback=160n ibias=60n qsel=3.0 21.95  4.211  11.56        232.8          1.346        535                
+ff_hot_1v7  iback=20n ibias=20n qsel=0.0  7.455  0.4869 1.379        77.48          2.005        709.4              
+ff_hot_1v7  iback=20n ibias=20n qsel=1.0  7.652  0.9647 2.849        77.45          2.06         756.7              
+ff_hot_1v7  iback=20n ibias=20n qsel=2.0  7.695  1.958  5.915        77.43          2.083        784.8          met 
+ff_hot_1v7  iback=20n ibias=20n qsel=3.0  7.701  4.081  12.5         77.42          2.094        800.5              
+ff_hot_1v7  iback=20n ibias=60n qsel=0.0  18.33  0.5346 1.263        202.6          1.276        444                
+ff_hot_1v7  iback=20n ibias=60n qsel=1.0  20.65  0.987  2.595        232.9          1.283        520.8              
+ff_hot_1v7  iback=20n ibias=60n qsel=2.0  21.6   1.956  5.394        232.9          1.292        568.6          met 
+ff_hot_1v7  iback=20n ibias=60n qsel=3.0  21.87  4.071  11.48        232.9          1.296        579.7              
+ss_cold_low iback=160n ibias=20n qsel=0.0 12     0.4922 0.8639       80.84          1.887        271.9              
+ss_cold_low iback=160n ibias=20n qsel=1.0 12.06  0.9821 1.777        70.22          1.847        300.2              
+ss_cold_low iback=160n ibias=20n qsel=2.0 12.04  2.015  3.7          65.88          1.829        315.7          met 
+ss_cold_low iback=160n ibias=20n qsel=3.0 12.02  4.235  7.93         63.94          1.819        324                
+ss_cold_low iback=160n ibias=60n qsel=0.0 30.81  0.534  0.8165       243.8          2.545        70.8               
+ss_cold_low iback=160n ibias=60n qsel=1.0 33.33  1.004  1.686        243.8          2.537        124.6              
+ss_cold_low iback=160n ibias=60n qsel=2.0 34.2   2.011  3.512        243.7          2.528        156.8          met 
+ss_cold_low iback=160n ibias=60n qsel=3.0 34.4   4.257  7.587        243.7          2.522        174.6              
+ss_cold_low iback=20n ibias=20n qsel=0.0  11.75  0.4728 0.8646       72.34          2.154        325                
+ss_cold_low iback=20n ibias=20n qsel=1.0  12.05  0.9505 1.783        81.01          2.085        362                
+ss_cold_low iback=20n ibias=20n qsel=2.0  12.1   1.938  3.704        80.98          2.054        384            met 
+ss_cold_low iback=20n ibias=20n qsel=3.0  12.1   4.051  7.863        80.98          2.045        396.4              
+ss_cold_low iback=20n ibias=60n qsel=0.0  28.97  0.513  0.8282       129.8          2.484        63.63              
+ss_cold_low iback=20n ibias=60n qsel=1.0  32.79  0.9753 1.679        243.7          2.514        157.6              
+ss_cold_low iback=20n ibias=60n qsel=2.0  33.94  1.949  3.49         243.7          2.526        183.6          met 
+ss_cold_low iback=20n ibias=60n qsel=3.0  34.22  4.073  7.482        243.7          2.529        194.2              
 =========== ============================= ====== ====== ============ ============== ============ ============== ====
 
 thd
@@ -76,9 +76,9 @@ thd
 =========== ==================== ======= ============== ====
 Corner      Setting              thd_dbc min_current_na Rows
 =========== ==================== ======= ============== ====
-ff_hot      iback=160n ibias=60n -43.69  218.1          met 
-ff_hot_1v7  iback=160n ibias=60n -43.03  207.8          met 
-ss_cold_low iback=160n ibias=60n -44.28  234.4          met 
+ff_hot      iback=160n ibias=60n -43.64  213.6          met 
+ff_hot_1v7  iback=160n ibias=60n -43.21  200.7          met 
+ss_cold_low iback=160n ibias=60n -44.23  225.3          met 
 =========== ==================== ======= ============== ====
 
 fullscale
@@ -87,12 +87,12 @@ fullscale
 =========== ========= ============== ============== ====
 Corner      Setting   class_a_q2_pct class_a_q4_pct Rows
 =========== ========= ============== ============== ====
-ff_hot      ibias=20n 74.06          83.06          met 
-ff_hot      ibias=40n 27.04          22.59          met 
-ff_hot_1v7  ibias=20n 76.98          82.9           met 
-ff_hot_1v7  ibias=40n 47.3           62.95          met 
-ss_cold_low ibias=20n 65.18          77.37          met 
-ss_cold_low ibias=40n 31.74          43.99          met 
+ff_hot      ibias=20n 74.46          83.56          met 
+ff_hot      ibias=40n 26.66          24.61          met 
+ff_hot_1v7  ibias=20n 76.75          82.87          met 
+ff_hot_1v7  ibias=40n 48.86          64.98          met 
+ss_cold_low ibias=20n 66.38          79.09          met 
+ss_cold_low ibias=40n 28.52          37.08          met 
 =========== ========= ============== ============== ====
 
 core
@@ -101,9 +101,9 @@ core
 =========== ======= ====== ===== ====
 Corner      Setting f0_khz q     Rows
 =========== ======= ====== ===== ====
-ff_hot      nominal 19.54  2.032 met 
-ff_hot_1v7  nominal 15.38  1.998 met 
-ss_cold_low nominal 24.46  2     met 
+ff_hot      nominal 19.41  1.999 met 
+ff_hot_1v7  nominal 15.04  1.976 met 
+ss_cold_low nominal 23.63  1.979 met 
 =========== ======= ====== ===== ====
 
 rgc_loop
@@ -145,9 +145,9 @@ bias_ok
 =========== ======= ============ ========== ====
 Corner      Setting threshold_na falling_na Rows
 =========== ======= ============ ========== ====
-ff_hot      nominal 12.674       12.674     met 
-ff_hot_1v7  nominal 8.2164       8.2164     met 
-ss_cold_low nominal 10.627       10.627     met 
+ff_hot      nominal 12.362       12.362     met 
+ff_hot_1v7  nominal 8.0306       8.0306     met 
+ss_cold_low nominal 10.456       10.456     met 
 =========== ======= ============ ========== ====
 
 startup
@@ -156,9 +156,9 @@ startup
 =========== ======= =============== ============== ============ =========== ====
 Corner      Setting enable_error_mv ok_low_us_20na y1_error_pct balance_pct Rows
 =========== ======= =============== ============== ============ =========== ====
-ff_hot      nominal 17.58           0              2.802        0.165       met 
-ff_hot_1v7  nominal 14.76           0              1.857        0.3275      met 
-ss_cold_low nominal 28.39           0              2.262        0.1463      met 
+ff_hot      nominal 16.04           0              2.882        0.2899      met 
+ff_hot_1v7  nominal 13.91           0              1.599        0.0501      met 
+ss_cold_low nominal 24.24           0              2.246        0.2416      met 
 =========== ======= =============== ============== ============ =========== ====
 
 overload
@@ -167,9 +167,9 @@ overload
 =========== ======= =============== =============== =========== ====
 Corner      Setting out_recovery_mv y1_recovery_pct vlo_step_mv Rows
 =========== ======= =============== =============== =========== ====
-ff_hot      nominal 1.063           2.482           69.62       met 
-ff_hot_1v7  nominal 2.96            2.852           68.29       met 
-ss_cold_low nominal 0.5488          2.449           59.04       met 
+ff_hot      nominal 1.192           2.603           71.34       met 
+ff_hot_1v7  nominal 1.546           2.626           70.46       met 
+ss_cold_low nominal 0.6191          2.438           61.95       met 
 =========== ======= =============== =============== =========== ====
 
 Runs marked miss: 0.

@@ -18,7 +18,9 @@ transistor runs of the same corner. The controller's figures come from Icarus
 and from the kit's OpenROAD flow.
 
 Every figure is from one clean-clone run of ``bash .ci/run``, which runs
-``signoff run signoff/llano_shaper.toml`` (commit d5ea80e). Each figure names its
+``signoff run signoff/llano_shaper.toml`` and the other configurations (commit
+0a0acde), or from ``make mismatch-ends`` and ``make crossings`` at the same
+commit where the text says so. Each figure names its
 bench, and ``make bench-NAME CORNER=...`` runs that bench alone. Unless a
 table says otherwise the benches run at I_B = 40 nA, Q setting 10 and 100 nA
 of background.
@@ -136,15 +138,18 @@ Operating conditions
 
 The benches run at three corners: tt (tt, 1.8 V, 27 C, typical passives),
 ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V,
-70 C, resistors and capacitors low). The mismatch run draws 30 fixed-seed
-samples of every device's mismatch at tt.
+70 C, resistors and capacitors low). The mismatch runs draw 30 fixed-seed
+samples of every device's mismatch at tt, and at the two crossings where
+temperature and capacitance move f0 the same way: ss_hot (ss, 1.7 V, 70 C,
+resistors and capacitors high) and ff_cold (ff, 1.9 V, 0 C, resistors and
+capacitors low).
 
 Start-up sequence
 -----------------
 
 While en or bias_ok is low the controller holds rst, clamp and byp high and
-selects the Q = 0.5 damping. bias_ok rises once I_B exceeds 10.0 nA at tt,
-8.1 nA at ss_cold and 12.7 nA at ff_hot (bias_ok bench), and it is held low
+selects the Q = 0.5 damping. bias_ok rises once I_B exceeds 9.8 nA at tt,
+7.9 nA at ss_cold and 12.4 nA at ff_hot (bias_ok bench), and it is held low
 while en is low. After a two-flop synchroniser the counter runs from 0.
 
 .. list-table::
@@ -186,11 +191,12 @@ A qsel change while running restarts the sequence at clock 256.
 The startup bench ramps the supply from zero over 10 us with en low, raises en
 at 20 us and drives the sequence above from the bench, with no initial
 conditions. Between enable and release the clamped output stays within
-14.5 mV of half the supply at tt, 26.8 mV at ss_cold and 18.6 mV at ff_hot,
+17.8 mV of half the supply at tt, 9.2 mV at ss_cold and 16.0 mV at ff_hot,
 the worse of I_B = 40 nA and 20 nA, and at I_B = 20 nA bias_ok does not fall
-once it has risen. After release y1 is within 0.5%, 2.3% and 2.8% of I_q, and
-the net charge current into C2 is below 0.4% of the lossless sink, the worse
-of I_B = 40 nA and 20 nA in each case.
+once it has risen. bias_ok rises 17 to 19 us after en at I_B = 40 nA and 37 to
+38 us after it at 20 nA. After release y1 is within 0.6%, 2.3% and 2.9% of
+I_q, and the net charge current into C2 is below 0.6% of the lossless sink,
+the worse of I_B = 40 nA and 20 nA in each case.
 
 Performance
 -----------
@@ -209,45 +215,45 @@ output stage extracted.
      - Limit
    * - f0, kHz (ac)
      - extracted
-     - 19.61
-     - 18.98
-     - 19.53
+     - 19.17
+     - 18.44
+     - 19.26
      - 14 to 26
    * - Q at setting 10 (ac)
      - extracted
      - 1.99
-     - 1.98
+     - 1.97
      - 2.01
      - 1.6 to 2.4
    * - peak transimpedance, MOhm (ac)
      - extracted
      - 4.60
-     - 4.66
-     - 4.46
+     - 4.67
+     - 4.47
      -
    * - f0(60 nA)/f0(20 nA) (tune)
      - extracted
-     - 2.828
-     - 2.804
-     - 2.850
+     - 2.818
+     - 2.798
+     - 2.837
      - 2.7 to 3.3
    * - THD, 120 nA p-p at 10 kHz, dBc (thd)
      - extracted
+     - -38.0
+     - -38.4
      - -37.5
-     - -37.7
-     - -37.2
      - -34 at most
    * - gain spread over background, dB (background)
      - extracted
-     - 0.003
-     - 0.017
-     - 0.004
+     - 0.005
+     - 0.013
+     - 0.006
      - 1 at most
    * - class-A margin at Q = 2 / Q = 4, % (fullscale)
      - extracted
-     - 29.1 / 21.9
-     - 31.7 / 26.2
-     - 27.0 / 22.6
+     - 28.5 / 24.7
+     - 31.7 / 30.7
+     - 26.7 / 24.6
      - 10 at least
    * - output-stage phase margin, deg (tia_loop)
      - extracted output
@@ -269,9 +275,9 @@ output stage extracted.
      - 50 at most
    * - f0 of the core alone, kHz (core)
      - extracted core
-     - 19.78
-     - 19.34
-     - 19.54
+     - 19.37
+     - 18.68
+     - 19.41
      - 14 to 26
 
 The stage rows come from the stage alone: tia_loop, rgc_loop and clamp run
@@ -281,14 +287,39 @@ The loop benches break the loop at the gate of the stage's amplifying input
 and inject a voltage and a current across the break. The clamp bench puts its
 5 mV of offset in series with the same gate.
 
-At tt only, with the three blocks extracted: input-referred noise 137.6 pA
-over 1 kHz to 100 kHz (noise), which gives 49.8 dB of dynamic range for a
-120 nA p-p tone, and a supply current of 20.9 uA with I_B excluded (supply).
-Over the 30 mismatch samples (ac, extracted) f0 ranges from 17.22 kHz to
-22.67 kHz and Q from 1.83 to 2.16.
+At tt only, with the three blocks extracted: input-referred noise 135.0 pA
+over 1 kHz to 100 kHz (noise), which gives 49.9 dB of dynamic range for a
+120 nA p-p tone, and a supply current of 21.7 uA with I_B excluded (supply).
 
-The stretch goals are not met: THD is -37.5 dBc at tt against -46 dBc, and the
-dynamic range 49.8 dB against 54 dB.
+Over 30 mismatch samples (ac, extracted) f0 and Q stay within their rows at
+the three corners where the mismatch runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (configuration)
+     - f0 over 30 samples, kHz
+     - Q over 30 samples
+     - f0 over 100 samples, kHz (make mismatch-ends)
+   * - tt (llano_shaper)
+     - 18.46 to 19.85
+     - 1.86 to 2.11
+     - not run
+   * - ss_hot: ss, 1.7 V, 70 C, passives high (llano_ends)
+     - 14.36 to 15.31
+     - 1.83 to 2.06
+     - 14.36 to 15.31 (sigma 1.5%)
+   * - ff_cold: ff, 1.9 V, 0 C, passives low (llano_ends)
+     - 22.97 to 24.87
+     - 1.89 to 2.16
+     - 22.97 to 24.87 (sigma 1.8%)
+   * - limit
+     - 14 to 26
+     - 1.6 to 2.4
+     - 14 to 26
+
+The stretch goals are not met: THD is -38.0 dBc at tt against -46 dBc, and the
+dynamic range 49.9 dB against 54 dB.
 
 The transimpedance over I_B and the Q settings comes from the model bench's
 transistor runs at tt (extracted), with the model's response dashed.
@@ -308,15 +339,15 @@ photocurrent noiseless. Grouped by block, the input-referred contributions over
    * - Block
      - pA rms
    * - lbp_core
-     - 119.0
+     - 116.9
    * - rgc_input
-     - 51.5
+     - 50.7
    * - qbias_bank
-     - 41.2
+     - 39.8
    * - tia_out
-     - 15.8
+     - 15.7
    * - total
-     - 137.6
+     - 135.0
 
 Most of the core's share is the shot noise of the loop devices, the input
 diode and the output copy of y1 first, which only a larger integrator current
@@ -343,9 +374,9 @@ transimpedance and the output level are taken over those two periods.
      - ff_hot
      - Limit
    * - release, us
-     - 481.4
-     - 482.3
-     - 481.4
+     - 489.6
+     - 490.5
+     - 488.7
      -
    * - rising clock edges from bias_ok to release
      - 514
@@ -353,19 +384,19 @@ transimpedance and the output level are taken over those two periods.
      - 514
      - 513 to 515
    * - transimpedance at 20 kHz over the two periods after release, MOhm
-     - 4.43
-     - 4.37
-     - 4.31
+     - 4.26
+     - 4.21
+     - 4.17
      - 4 to 6 at tt
    * - output after release, less half the supply, mV
-     - 11.0
-     - 5.1
-     - 14.3
+     - 11.5
+     - 6.1
+     - 14.5
      - -100 to 100
    * - largest error over the first 50 us after enable, mV
-     - 14.2
-     - 28.0
-     - 14.2
+     - 0.35
+     - 0.17
+     - 2.6
      -
 
 The bench places step breakpoints in the 2 ns after each rising clock edge,
@@ -398,27 +429,27 @@ the events it applies to (three blocks extracted).
      - ff_hot
      - Limit
    * - output 1 ms after the event, from its level before, mV
-     - 0.86
-     - 1.07
-     - 1.06
+     - 1.10
+     - 0.61
+     - 1.19
      - 20 at most
    * - y1 1 ms after the event, from I_q, %
-     - 0.67
-     - 2.45
-     - 2.48
+     - 0.65
+     - 2.44
+     - 2.60
      - 5 at most
    * - largest excursion of vlo on a background step, mV
-     - 66.9
-     - 58.3
-     - 69.6
+     - 69.2
+     - 61.3
+     - 71.3
      - 100 at most
    * - time until the output stays within 20 mV of its level before, us
-     - 381
-     - 391
-     - 386
+     - 392
+     - 405
+     - 393
      -
 
-The pulses settle within 180 us and the background steps within 390 us, the
+The pulses settle within 190 us and the background steps within 410 us, the
 longer time being the envelope of the Q = 4 setting at I_B = 20 nA.
 
 Behavioural model
@@ -448,7 +479,8 @@ clamp.
 The model bench (``python3 -m llano.model``) runs at each corner on the same
 models and netlists as the other benches, and takes the model's parameters
 from the block benches at I_B = 40 nA: f0, Q and the peak current gain from the
-core bench (lbp_core alone, from its -3 dB edges), the input stage's current
+core bench (lbp_core alone, with its bias currents made by a copy of the
+bank's reference pair, pmos diode and output units, from its -3 dB edges), the input stage's current
 gain from the rgc bench, and R_f's transimpedance and the output pole from the
 tia bench. Z_T is the product of the three gains. alpha comes from the
 channel's tune bench (f0 at I_B = 20 nA and 60 nA), the distortion terms from
@@ -468,19 +500,19 @@ before the stages had benches of their own, is kept beside it as a record.
      - ff_hot
    * - f0, kHz (core alone)
      - extracted core
-     - 19.78
-     - 19.34
-     - 19.54
+     - 19.37
+     - 18.68
+     - 19.41
    * - Q at setting 10 (core alone)
      - extracted core
-     - 2.00
      - 1.98
-     - 2.03
+     - 1.96
+     - 2.00
    * - peak current gain of the core
      - extracted core
-     - 1.905
-     - 1.811
-     - 2.013
+     - 1.888
+     - 1.798
+     - 1.987
    * - current gain of the input stage
      - extracted input
      - 0.990
@@ -498,9 +530,9 @@ before the stages had benches of their own, is kept beside it as a record.
      - 94.7
    * - Z_T assembled, MOhm
      - extracted blocks
-     - 4.76
-     - 4.87
-     - 4.58
+     - 4.71
+     - 4.84
+     - 4.52
    * - Q at settings 00, 01, 11 (channel ac)
      - extracted
      - 0.48, 0.97, 4.22
@@ -508,33 +540,33 @@ before the stages had benches of their own, is kept beside it as a record.
      - 0.48, 0.97, 4.33
    * - alpha (channel tune)
      - extracted
-     - 0.962
-     - 0.959
-     - 0.964
+     - 0.958
+     - 0.956
+     - 0.960
    * - sigma of f0 / of Q over ten core samples, %
      - extracted core
-     - 2.8 / 5.7
-     - 2.9 / 6.0
-     - 2.6 / 5.3
+     - 1.6 / 4.4
+     - 1.7 / 4.6
+     - 1.5 / 4.0
    * - model against the channel at 10 and 40 kHz, dB
      - model
      - 0.08
-     - 0.18
-     - 0.13
+     - 0.11
+     - 0.07
    * - the same at I_B = 20 nA and 60 nA, dB
      - model
-     - 0.18
-     - 0.20
-     - 0.24
+     - 0.14
+     - 0.14
+     - 0.16
    * - record: fitted f0, kHz
      - fit to extracted
-     - 19.73
-     - 19.16
-     - 19.59
+     - 19.28
+     - 18.60
+     - 19.33
    * - record: fitted Q
      - fit to extracted
      - 1.99
-     - 1.96
+     - 1.97
      - 2.01
    * - record: fitted Z_T, MOhm
      - fit to extracted
@@ -543,13 +575,13 @@ before the stages had benches of their own, is kept beside it as a record.
      - 4.55
    * - record: fitted f_p, kHz
      - fit to extracted
-     - 78.1
-     - 63.0
-     - 99.7
+     - 78.3
+     - 63.2
+     - 99.8
    * - record: fitted model against the channel at 10 and 40 kHz, dB
      - fit to extracted
-     - 0.001
-     - 0.005
+     - 0.002
+     - 0.006
      - 0.005
 
 The row model_agreement holds the error at 10 and 40 kHz to 1 dB at every
@@ -581,12 +613,12 @@ checks the model's claim.
      - ff_hot
    * - model assembled from the block benches, 2 ms
      - model
-     - -60.7
-     - -60.7
-     - -60.1
+     - -60.9
+     - -61.1
+     - -59.9
    * - transistors, 200 us
      - extracted
-     - -60.8
+     - -60.7
      - not run
      - not run
 
@@ -682,7 +714,7 @@ loads. Area is reported only.
      - 526 x 362
      - 0.190
      - 9387
-     - core: f0 of the core alone, CORE_F0_RANGE kHz
+     - core: f0 of the core alone, 18.68 to 19.41 kHz
    * - tia_out
      - 334 x 150
      - 0.050
@@ -747,7 +779,7 @@ The input stage's incremental current gain over 20 nA to 220 nA is 2.1% from
 unity at ss_cold on its extracted netlist (rgc bench), against 1.8% on the
 schematic, because the mirror's 5 um fingers fall in another width bin of the
 kit's models. The channel's gain over background, which the specification
-bounds, moves by 0.017 dB.
+bounds, moves by 0.013 dB.
 
 The plots are written by ``doc/plots.py`` from the run folders of the last
 ``signoff run``.

@@ -263,8 +263,8 @@ bias_ok threshold over the corners
 f0 spread at the hot and cold crossings
    f0 = I_int/(2 pi n U_T C) follows 1/T and the MIM corner, and at ss, 1.7 V,
    70 C with high passives and at ff, 1.9 V, 0 C with low passives both act
-   the same way, to about 15.3 kHz and 24.4 kHz. Over 30 mismatch samples the
-   ac bench (configuration llano_ends) gave 13.59 kHz to 17.38 kHz and
+   the same way, to about 15.3 kHz and 24.4 kHz. Over 30 mismatch samples at
+   87683b4 the ac bench (configuration llano_ends) gave 13.59 kHz to 17.38 kHz and
    21.14 kHz to 28.50 kHz, with f0 sigma near 7%. Runs of the same bench at
    ff, 1.9 V, 0 C with chosen devices' mismatch turned off located the spread
    in the bank: 7.1% as drawn, 1.5% with the whole bank matched, 3.1% with
@@ -286,15 +286,18 @@ f0 spread at the hot and cold crossings
    their 10 I_B from a diode of the narrow unit fed from vpf, since the wide
    unit's density no longer matches theirs. Over the same 30 samples f0 is
    14.36 kHz to 15.31 kHz (sigma 1.5%) and 22.97 kHz to 24.87 kHz (sigma
-   1.8%), and 100 samples gave the same extremes. The diode's 8 I_B slews the
-   gate line, so the fast-start branch was removed.
+   1.8%) in the clean-clone run at 0a0acde, and ``make mismatch-ends`` at
+   that commit gave the same extremes over 100 samples. The diode's 8 I_B
+   slews the gate line, so the fast-start branch was removed; bias_ok now
+   rises 17 to 19 us after enable at I_B = 40 nA (startup bench, same run).
 
    The bank's copies now come out about 4% above their ratio (313 nA of i_q
    against 301 nA in the ac bench at tt, read through series sources): the
    feed nmos sits at 0.88 V of drain against the I_B diode's 0.46 V. The core
    bench fed ideal currents at the ratio, and the model assembled from it
    missed the channel by up to 0.69 dB. The core bench now builds the bank's
-   reference pair, diode and copies, and the model's error fell to 0.11 dB.
+   reference pair, diode and copies, and the model's error is 0.11 dB at
+   most over the three corners.
 
 Input and output stages
 -----------------------

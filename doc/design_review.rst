@@ -8,10 +8,10 @@ round found S1 to S3, which were built into the first cut. A review of the
 first cut, which read its netlists and benches and ran them at one corner
 each, found R11 to R18. R19 was found in the mismatch run once the core was
 drawn. A review of the complete channel, with short transients of the analog
-channel at the corners, found R20 to R23, and a reading of the model bench
-found R29. A review of the plan for the two-channel version found R24 to R28
-before it was designed. Every fix is in the circuits and benches listed in the
-last column.
+channel at the corners, found R20 to R23, a reading of the model bench found
+R29, and a mismatch run at two more corners R30. A review of the plan for the
+two-channel version found R24 to R28 before it was designed. Every fix is in
+the circuits and benches listed in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,12 @@ last column.
        the tia bench. The fitted model is kept as a record beside it.
      - model_agreement row on the assembled model (model bench, three
        corners).
+   * - R30
+     - f0 left 14 to 26 kHz over mismatch at ss, 1.7 V, 70 C and ff, 1.9 V,
+       0 C.
+     - blocking
+     - Wide nmos reference pair; 34-unit pmos diode at 8 I_B.
+     - f0_mismatch and q_mismatch (llano_ends).
    * - R24
      - With the tone far from f0 the Q trim followed the f trim's dither and
        missed by 3% to 7%, since the f trim moved the in-phase decision 87

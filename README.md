@@ -16,46 +16,46 @@ llano-shaper is a current-mode bandpass shaper for the photodiode channel of an 
 
 ## Results
 
-Three of the four analog blocks are drawn by the gdstk scripts in `layout/` and signed off alone, each by its own configuration (`signoff run signoff/lbp_core.toml`, `signoff/tia_out.toml`, `signoff/rgc_input.toml`): zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, one planted layout fault that LVS catches, and the block's own row on its extracted netlist. In the channel's configuration the core, the input stage and the output stage are simulated from those extractions (capacitance only) and the bias bank from its schematic, with estimated wire loads. The figures below are from `signoff run` of the project's benches on that netlist, at the corners named (tt; ss_cold: ss, 1.7 V, 0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low).
+Three of the four analog blocks are drawn by the gdstk scripts in `layout/` and signed off alone, each by its own configuration (`signoff run signoff/lbp_core.toml`, `signoff/tia_out.toml`, `signoff/rgc_input.toml`): zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, one planted layout fault that LVS catches, and the block's own row on its extracted netlist. In the channel's configuration the core, the input stage and the output stage are simulated from those extractions (capacitance only) and the bias bank from its schematic, with estimated wire loads. The figures below are from `signoff run` of the project's benches on that netlist, at the corners named (tt; ss_cold: ss, 1.7 V, 0 C, passives high; ff_hot: ff, 1.9 V, 70 C, passives low). The mismatch rows also run at ss_hot (ss, 1.7 V, 70 C, passives high) and ff_cold (ff, 1.9 V, 0 C, passives low), where temperature and capacitance move f0 the same way, in `signoff/llano_ends.toml`; `make mismatch-ends` runs the same bench over 100 samples there, a record: at 0a0acde it gave the same f0 extremes as the 30 samples and Q from 1.76 to 2.32.
 
 | Block | Row | Figure, worst over corners | Limit | Bench, corners | Netlist | Run |
 |---|---|---|---|---|---|---|
-| channel | f0 at I_B = 40 nA | 18.98 kHz to 19.61 kHz | 14 to 26 kHz | ac, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | f0 over 30 mismatch samples | 17.22 kHz to 22.67 kHz | 14 to 26 kHz | ac, tt | rgc, core, tia extracted | d5ea80e |
-| channel | f0(60 nA) / f0(20 nA) | 2.804 to 2.850 | 2.7 to 3.3 | tune, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | Q at the nominal setting | 1.98 to 2.01 | 1.6 to 2.4 | ac, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | Q over 30 mismatch samples | 1.83 to 2.16 | 1.6 to 2.4 | ac, tt | rgc, core, tia extracted | d5ea80e |
-| channel | THD, 120 nA p-p at 10 kHz on 100 nA | -37.2 dBc | -34 dBc at most | thd, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | input-referred noise, 1 to 100 kHz | 137.6 pA | 150 pA at most | noise, tt | rgc, core, tia extracted | d5ea80e |
-| channel | dynamic range | 49.8 dB | 49 dB at least | noise, tt | rgc, core, tia extracted | d5ea80e |
-| channel | passband gain over 20 to 160 nA background | 0.017 dB | 1 dB at most | background, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | supply current, I_B excluded | 20.9 uA | 50 uA at most | supply, tt | rgc, core, tia extracted | d5ea80e |
-| channel | passband transimpedance over the two tone periods after release | 4.43 MOhm | 4 to 6 MOhm | channel, tt | rgc, core, tia extracted | d5ea80e |
-| channel | output level after release, less half the supply | 14.3 mV | -100 to 100 mV | channel, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | rising clock edges from bias_ok to release | 514 at every corner | 513 to 515 (own row) | channel, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | class-A margin, full scale at f0, Q = 2 and 4 | 21.9 % | 10 % at least (own row) | fullscale, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | clamped output from enable to release, less half the supply | 27.2 mV | 50 mV at most (own row) | startup, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | y1 after release, from I_q, I_B = 40 and 20 nA | 2.8 % | 5 % at most (own row) | startup, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | net charge current into C2 after release, over y2, I_B = 40 and 20 nA | 0.35 % | 5 % at most (own row) | startup, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | output 1 ms after an overload, from its level before | 1.07 mV | 20 mV at most (own row) | overload, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | y1 1 ms after an overload, from I_q | 2.5 % | 5 % at most (own row) | overload, three corners | rgc, core, tia extracted | d5ea80e |
-| channel | vlo excursion on a background step of 1 us | 69.6 mV | 100 mV at most (own row) | overload, three corners | rgc, core, tia extracted | d5ea80e |
-| lbp_core | f0 of the core alone | 19.34 kHz to 19.78 kHz | 14 to 26 kHz | core, three corners | core extracted | d5ea80e |
-| tia_out | phase margin, released and clamped | 70.2 deg | 55 deg at least | tia_loop and tia, three corners | tia extracted | d5ea80e |
-| tia_out | clamped level with 5 mV of offset | 17.4 mV | 50 mV at most (own row) | clamp, three corners | tia extracted | d5ea80e |
-| rgc_input | phase margin of the input loop | 77.1 deg | 55 deg at least | rgc_loop and rgc, three corners | rgc extracted | d5ea80e |
-| qbias_bank | I_B at which bias_ok rises | 8.1 nA to 12.7 nA | 5 to 15 nA (own row) | bias_ok, three corners | schematic | d5ea80e |
-| qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners | rgc, core, tia extracted | d5ea80e |
-| model | model assembled from the block benches against the channel at 10 and 40 kHz | 0.18 dB | 1 dB at most | model, three corners | model; blocks and channel as above | d5ea80e |
-| model | largest four-tone product, 30 nA p-p at 10, 20, 40, 80 kHz | -60.1 dBc on the model; -60.8 dBc on transistors at tt | record | model, three corners; transistors at tt | model; rgc, core, tia extracted | d5ea80e |
-| llano_ctrl | failed checks of the controller bench | 0 | 0 | logic_tb | RTL and gates | d5ea80e |
-| llano_ctrl | unknown outputs after power-up, en high, bias_ok low | 0 | 0 | logic_reset | RTL and gates | d5ea80e |
-| llano_ctrl | worst setup / hold slack, slow and fast, 5% derate | 9.047 ns / 0.112 ns | 0 at least | logic_flow | routed | d5ea80e |
-| llano_ctrl | routing and antenna violations | 0 | 0 | logic_flow | routed | d5ea80e |
+| channel | f0 at I_B = 40 nA | 18.44 kHz to 19.26 kHz | 14 to 26 kHz | ac, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | f0 over 30 mismatch samples | 18.46 kHz to 19.85 kHz at tt; 14.36 kHz to 15.31 kHz at ss_hot; 22.97 kHz to 24.87 kHz at ff_cold | 14 to 26 kHz | ac, tt (llano_shaper); ss_hot and ff_cold (llano_ends) | rgc, core, tia extracted | 0a0acde |
+| channel | f0(60 nA) / f0(20 nA) | 2.798 to 2.837 | 2.7 to 3.3 | tune, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | Q at the nominal setting | 1.97 to 2.01 | 1.6 to 2.4 | ac, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | Q over 30 mismatch samples | 1.86 to 2.11 at tt; 1.83 to 2.06 at ss_hot; 1.89 to 2.16 at ff_cold | 1.6 to 2.4 | ac, tt (llano_shaper); ss_hot and ff_cold (llano_ends) | rgc, core, tia extracted | 0a0acde |
+| channel | THD, 120 nA p-p at 10 kHz on 100 nA | -37.5 dBc | -34 dBc at most | thd, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | input-referred noise, 1 to 100 kHz | 135.0 pA | 150 pA at most | noise, tt | rgc, core, tia extracted | 0a0acde |
+| channel | dynamic range | 49.9 dB | 49 dB at least | noise, tt | rgc, core, tia extracted | 0a0acde |
+| channel | passband gain over 20 to 160 nA background | 0.013 dB | 1 dB at most | background, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | supply current, I_B excluded | 21.7 uA | 50 uA at most | supply, tt | rgc, core, tia extracted | 0a0acde |
+| channel | passband transimpedance over the two tone periods after release | 4.26 MOhm | 4 to 6 MOhm | channel, tt | rgc, core, tia extracted | 0a0acde |
+| channel | output level after release, less half the supply | 14.5 mV | -100 to 100 mV | channel, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | rising clock edges from bias_ok to release | 514 at every corner | 513 to 515 (own row) | channel, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | class-A margin, full scale at f0, Q = 2 and 4 | 24.6 % | 10 % at least (own row) | fullscale, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | clamped output from enable to release, less half the supply | 17.8 mV | 50 mV at most (own row) | startup, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | y1 after release, from I_q, I_B = 40 and 20 nA | 2.9 % | 5 % at most (own row) | startup, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | net charge current into C2 after release, over y2, I_B = 40 and 20 nA | 0.58 % | 5 % at most (own row) | startup, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | output 1 ms after an overload, from its level before | 1.19 mV | 20 mV at most (own row) | overload, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | y1 1 ms after an overload, from I_q | 2.6 % | 5 % at most (own row) | overload, three corners | rgc, core, tia extracted | 0a0acde |
+| channel | vlo excursion on a background step of 1 us | 71.3 mV | 100 mV at most (own row) | overload, three corners | rgc, core, tia extracted | 0a0acde |
+| lbp_core | f0 of the core alone | 18.68 kHz to 19.41 kHz | 14 to 26 kHz | core, three corners | core extracted | 0a0acde |
+| tia_out | phase margin, released and clamped | 70.2 deg | 55 deg at least | tia_loop and tia, three corners | tia extracted | 0a0acde |
+| tia_out | clamped level with 5 mV of offset | 17.4 mV | 50 mV at most (own row) | clamp, three corners | tia extracted | 0a0acde |
+| rgc_input | phase margin of the input loop | 77.1 deg | 55 deg at least | rgc_loop and rgc, three corners | rgc extracted | 0a0acde |
+| qbias_bank | I_B at which bias_ok rises | 7.9 nA to 12.4 nA | 5 to 15 nA (own row) | bias_ok, three corners | schematic | 0a0acde |
+| qbias_bank | bias_ok low after it first rose, I_B = 20 nA | 0 us | 0 (own row) | startup, three corners | rgc, core, tia extracted | 0a0acde |
+| model | model assembled from the block benches against the channel at 10 and 40 kHz | 0.11 dB | 1 dB at most | model, three corners | model; blocks and channel as above | 0a0acde |
+| model | largest four-tone product, 30 nA p-p at 10, 20, 40, 80 kHz | -59.9 dBc on the model; -60.7 dBc on transistors at tt | record | model, three corners; transistors at tt | model; rgc, core, tia extracted | 0a0acde |
+| llano_ctrl | failed checks of the controller bench | 0 | 0 | logic_tb | RTL and gates | 0a0acde |
+| llano_ctrl | unknown outputs after power-up, en high, bias_ok low | 0 | 0 | logic_reset | RTL and gates | 0a0acde |
+| llano_ctrl | worst setup / hold slack, slow and fast, 5% derate | 9.047 ns / 0.112 ns | 0 at least | logic_flow | routed | 0a0acde |
+| llano_ctrl | routing and antenna violations | 0 | 0 | logic_flow | routed | 0a0acde |
 
-Every figure is from one clean-clone run of `.ci/run` (`make test`) at commit d5ea80e, which took 24 minutes on 8 cores, most of it the three channel runs (18 to 20 minutes each, side by side). In the Netlist column, "rgc, core, tia extracted" marks figures from the whole channel with rgc_input, lbp_core and tia_out from their layouts and qbias_bank from its schematic, and a single block named extracted marks that block's own bench on its extraction. "model" marks the Verilog-A model with its parameters taken from the block benches of the same corner. The controller's bench and reset test run in Icarus on the RTL and on the gate netlist, and its flow is the kit's OpenROAD flow for sky130hd.
+Every figure is from one clean-clone run of `make test`, the command that `.ci/run` calls, at commit 0a0acde, which took 16 minutes on 8 cores, most of it the channel's configuration (15 minutes beside the others). In the Netlist column, "rgc, core, tia extracted" marks figures from the whole channel with rgc_input, lbp_core and tia_out from their layouts and qbias_bank from its schematic, and a single block named extracted marks that block's own bench on its extraction. "model" marks the Verilog-A model with its parameters taken from the block benches of the same corner. The controller's bench and reset test run in Icarus on the RTL and on the gate netlist, and its flow is the kit's OpenROAD flow for sky130hd.
 
-The stretch goals are not met: THD is -37.5 dBc at tt against -46 dBc and the dynamic range 49.8 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
+The stretch goals are not met: THD is -38.0 dBc at tt against -46 dBc and the dynamic range 49.9 dB against 54 dB. The datasheet (doc/datasheet.rst) gives the figures at each corner, and doc/crossings.rst the block benches at the crossings of the specification's ranges (`make crossings`).
 
 | Block | Size | Area | Wiring capacitance |
 |---|---|---|---|
@@ -72,7 +72,7 @@ Most of the core is its two MIM arrays, and most of the output stage its decoupl
 
 ![layout of the input stage](doc/rgc_input_layout.png)
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. Every row of the single channel's four configurations is met, and the two stretch goals, which gate nothing, are missed. The pending list holds the two-channel version's misses and unbuilt parts.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. Every row of the single channel's five configurations is met, and the two stretch goals, which gate nothing, are missed. The pending list holds the two-channel version's misses and unbuilt parts.
 
 ## Two-channel version (llano_dual), first cut
 
@@ -137,10 +137,11 @@ The tests, as CI runs them (Python tests, then `signoff run` on every configurat
 
     make test
 
-One bench at one corner, the mismatch run of the ac bench, the crossings, two records of the second state that the core no longer has (the operating point from fixed initial guesses over the mismatch samples, and starts from either section's latched state at five corners), the stages' loop benches against the loops opened in the schematic as before the stages were drawn, and the datasheet plots (the last from the run folders of a finished `signoff run`):
+One bench at one corner, the mismatch run of the ac bench, the same over 100 samples at ss_hot and ff_cold, the crossings, two records of the second state that the core no longer has (the operating point from fixed initial guesses over the mismatch samples, and starts from either section's latched state at five corners), the stages' loop benches against the loops opened in the schematic as before the stages were drawn, and the datasheet plots (the last from the run folders of a finished `signoff run`):
 
     make bench-thd CORNER=ss_cold
     make mismatch
+    make mismatch-ends
     make crossings
     make guess-op
     make forced-state
@@ -177,5 +178,5 @@ The project needs `signoff`, which judges every row of the specification from th
 | layout/ | the gdstk scripts that draw the bandpass core, the output stage and the input stage, and their shared drawing helpers |
 | llano/ | measurement code (f0, Q, THD, noise integration, intermodulation), the model bench and the table look-ups |
 | tests/ | pytest cases of the measurement, model and loop-split code, and the planted faults (one in a schematic, two in layouts with their schematics, three in layouts alone, one in the controller) |
-| signoff/ | the locked limits, the configurations of the channel and of the three drawn blocks, and the pending list |
+| signoff/ | the locked limits, the configurations of the channel, of its mismatch rows at ss_hot and ff_cold, and of the three drawn blocks, and the pending list |
 | doc/ | datasheet, design review, design notes, crossings record and the plots (`make plots`) |
