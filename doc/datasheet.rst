@@ -101,8 +101,9 @@ Ports
      - 1 MHz within 10%
    * - en
      - digital in
-     - vdd CMOS, asynchronous
-     - active high
+     - vdd CMOS
+     - asynchronous enable, active high; raised once vdd is within 1.7 V to
+       1.9 V
    * - qsel[1:0]
      - digital in
      - vdd CMOS, synchronised to clk
@@ -134,7 +135,9 @@ Operating conditions
      - 5 pF
    * - full scale
      - 120 nA p-p at I_B of 40 nA or more and Q of 2 or less; I_B/40 nA times
-       that below 40 nA and 2/Q times it at Q = 4
+       that below 40 nA and 2/Q times it at Q = 4; on 100 nA of background,
+       the THD row's condition; on a lower background THD rises, and on
+       60 nA, where 120 nA p-p just fits, it fails -34 dBc
 
 The benches run at three corners: tt (tt, 1.8 V, 27 C, typical passives),
 ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V,
@@ -190,13 +193,18 @@ A qsel change while running restarts the sequence at clock 256.
 
 The startup bench ramps the supply from zero over 10 us with en low, raises en
 at 20 us and drives the sequence above from the bench, with no initial
-conditions. Between enable and release the clamped output stays within
-17.8 mV of half the supply at tt, 9.2 mV at ss_cold and 16.0 mV at ff_hot,
-the worse of I_B = 40 nA and 20 nA, and at I_B = 20 nA bias_ok does not fall
-once it has risen. bias_ok rises 17 to 19 us after en at I_B = 40 nA and 37 to
-38 us after it at 20 nA. After release y1 is within 0.6%, 2.3% and 2.9% of
-I_q, and the net charge current into C2 is below 0.6% of the lossless sink,
-the worse of I_B = 40 nA and 20 nA in each case.
+conditions. The sequence does not watch the supply, so en must rise only once
+vdd is within its range. With en tied high through a slow supply ramp, ready
+can rise before the supply is in range while the output is still far from half
+the supply, and that case fails.
+
+Between enable and release the clamped output stays within 17.8 mV of half the
+supply at tt, 9.2 mV at ss_cold and 16.0 mV at ff_hot, the worse of I_B = 40
+nA and 20 nA, and at I_B = 20 nA bias_ok does not fall once it has risen.
+bias_ok rises 17 to 19 us after en at I_B = 40 nA and 37 to 38 us after it at
+20 nA. After release y1 is within 0.6%, 2.3% and 2.9% of I_q, and the net
+charge current into C2 is below 0.6% of the lossless sink, the worse of I_B =
+40 nA and 20 nA in each case.
 
 Performance
 -----------

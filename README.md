@@ -123,7 +123,7 @@ These rows are in `signoff/llano_dual.toml`, at tt only. A clean-clone run of `.
 | ib | analog in | bias current I_B sunk into the IP, 40 nA nominal, 20 nA to 60 nA |
 | out | analog out | vdd/2 plus 5 MOhm times the photocurrent's component at f0, 5 pF load; vdd/2 while clamped or powered down |
 | clk | digital in | 1 MHz within 10% |
-| en | digital in | asynchronous enable, active high |
+| en | digital in | asynchronous enable, active high; raised once vdd is within 1.7 V to 1.9 V |
 | qsel[1:0] | digital in | Q setting: 00 gives 0.5, 01 gives 1, 10 gives 2 (nominal), 11 gives 4 |
 | ready | digital out | high once the output is released |
 
