@@ -36,7 +36,7 @@ xm_bst ibst nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 
 xm_tia itia nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=20 mult=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate filter near 200 Hz: a subthreshold nfet (in deep n-well, body on vpg) biased by a replica at
-* i_b/80 gives about 50 Mohm, low enough that junction leakage on vpf moves it by well under 1 mV
+* i_b/85 gives about 50 Mohm, low enough that junction leakage on vpf moves it by well under 1 mV
 xm_ts0 vts0 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_ts1 vts1 vpg vts0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_ts2 vts2 vpg vts1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
