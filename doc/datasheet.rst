@@ -493,7 +493,8 @@ gain from the rgc bench, and R_f's transimpedance and the output pole from the
 tia bench. Z_T is the product of the three gains. alpha comes from the
 channel's tune bench (f0 at I_B = 20 nA and 60 nA), the distortion terms from
 the second and third harmonics of the thd bench, and the loop mismatch from
-the core bench over ten fixed-seed samples. The bench then simulates the
+the core bench over ten fixed-seed samples, which draw the mismatch of its
+copy of the bank's reference chain too. The bench then simulates the
 compiled model and compares it with the channel's ac bench at 10 kHz and
 40 kHz. The model fitted to the channel's own ac sweep, which the bench used
 before the stages had benches of their own, is kept beside it as a record.

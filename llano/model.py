@@ -208,7 +208,7 @@ def main():
         ngspice(folder / f"ac_q{qsel}", "ac", transistor_deck("ac", header, netlist, qsel), ["ac.dat"])
         q_setting[qsel] = fit_response(*read_record(folder / f"ac_q{qsel}" / "ac.dat"))["q"]
 
-    # loop mismatch of the core alone over fixed seeds
+    # mismatch of the core and of the bench's copy of the bank's reference chain over fixed seeds
     # a sample whose operating point fell back to ngspice's transient op is off its equilibrium,
     # so it is counted and left out of the spread
     spread = {"f0": [], "q": []}

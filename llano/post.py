@@ -48,6 +48,8 @@ LOOP = {
     "y2": ("xa.iq", "xa.xcore.n2", 1),
 }
 CALIBRATION = (160e-9, 40e-9)
+# I_q over I_B: 16 units of the bank's pmos unit at 4 I_B/17
+IQ_PER_IB = 64 / 17
 
 
 def voltages(folder, name, nets):
@@ -318,8 +320,7 @@ def startup(folder, c2=61.8e-12):
     emit("enable_error_mv", max(enable_error(run) for run in runs.values()) * 1e3)
     emit("ok_low_us_20na", low_time(runs[20]) * 1e6)
 
-    # I_q is 16 bank units of 4 I_B/17 at each current
-    states = {level: steady_state(run, 64 / 17 * level * 1e-9, c2) for level, run in runs.items()}
+    states = {level: steady_state(run, IQ_PER_IB * level * 1e-9, c2) for level, run in runs.items()}
     y1_error = {level: 100 * abs(state["y1_ratio"] - 1) for level, state in states.items()}
     balance = {level: 100 * abs(state["balance"]) for level, state in states.items()}
     for level, state in states.items():

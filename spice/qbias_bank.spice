@@ -65,8 +65,8 @@ xc_pf vdd vpf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 xm_byn vpf byp vpg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_byp vpf byp_b vpg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* quiescent current i_q = 64 i_b/17 (16 units), twice over for the core's reference diode, and the subtraction
-* current isub = i_q at the output node
+* quiescent current i_q = 64 i_b/17 (16 units), twice over for the core's reference diode, and
+* the subtraction current isub = i_q at the output node
 xm_iq iq vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_sub isub vpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
